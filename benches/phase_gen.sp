@@ -1,0 +1,143 @@
+phase generator with comparator stand-ins
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../circuits/phase_gen.spice
+
+.param vdd=1.8
+
+VDD vdd 0 {vdd}
+
+* drive the two-phase clock through 50 ohm, 47 ns high and 3 ns gaps at half supply
+VPHI1 phi1_src 0 PULSE(0 {vdd} 0 1n 1n 46n 100n)
+VPHI2 phi2_src 0 PULSE(0 {vdd} 50n 1n 1n 46n 100n)
+RPHI1 phi1_src phi1 50
+RPHI2 phi2_src phi2 50
+
+* EN low for five cycles with the clocks running, HOLD high through cycle 15
+VEN en_src 0 PWL(0 0 505n 0 506n {vdd})
+VHOLD hold_src 0 PWL(0 0 1501n 0 1502n {vdd} 1601n {vdd} 1602n 0)
+REN en_src en 50
+RHOLD hold_src hold 50
+
+* drive the comparator stand-ins, one case per cycle from 6 on
+* decisions settle 1 ns ahead of their valid flags, which rise 1.5 ns (early) or 10 ns (late,
+* inside PHI2) after the PHI1 fall and drop with the next PHI1 rise
+*   6 +1 early   7 0 early   8 -1 early   9 +1 late   10 0 late   11 -1 late
+*   12 never     13 low comparator below early, high comparator above late (gives +1)
+*   14 high comparator below, low comparator never   15 +1 early under HOLD   16 +1 early
+VDH dh_src 0 PWL(0 0 647.5n 0 648.5n {vdd} 700.5n {vdd} 701.5n 0 956n 0 957n {vdd} 1000.5n {vdd}
++ 1001.5n 0 1356n 0 1357n {vdd} 1400.5n {vdd} 1401.5n 0 1547.5n 0 1548.5n {vdd} 1600.5n {vdd} 1601.5n 0
++ 1647.5n 0 1648.5n {vdd} 1700.5n {vdd} 1701.5n 0)
+VVH vh_src 0 PWL(0 0 648.5n 0 649.5n {vdd} 700.5n {vdd} 701.5n 0 748.5n 0 749.5n {vdd} 800.5n {vdd}
++ 801.5n 0 848.5n 0 849.5n {vdd} 900.5n {vdd} 901.5n 0 957n 0 958n {vdd} 1000.5n {vdd} 1001.5n 0
++ 1057n 0 1058n {vdd} 1100.5n {vdd} 1101.5n 0 1157n 0 1158n {vdd} 1200.5n {vdd} 1201.5n 0 1357n 0
++ 1358n {vdd} 1400.5n {vdd} 1401.5n 0 1448.5n 0 1449.5n {vdd} 1500.5n {vdd} 1501.5n 0 1548.5n 0
++ 1549.5n {vdd} 1600.5n {vdd} 1601.5n 0 1648.5n 0 1649.5n {vdd} 1700.5n {vdd} 1701.5n 0)
+VDL dl_src 0 PWL(0 0 647.5n 0 648.5n {vdd} 700.5n {vdd} 701.5n 0 747.5n 0 748.5n {vdd} 800.5n {vdd}
++ 801.5n 0 956n 0 957n {vdd} 1000.5n {vdd} 1001.5n 0 1056n 0 1057n {vdd} 1100.5n {vdd} 1101.5n 0
++ 1547.5n 0 1548.5n {vdd} 1600.5n {vdd} 1601.5n 0 1647.5n 0 1648.5n {vdd} 1700.5n {vdd} 1701.5n 0)
+VVL vl_src 0 PWL(0 0 648.5n 0 649.5n {vdd} 700.5n {vdd} 701.5n 0 748.5n 0 749.5n {vdd} 800.5n {vdd}
++ 801.5n 0 848.5n 0 849.5n {vdd} 900.5n {vdd} 901.5n 0 957n 0 958n {vdd} 1000.5n {vdd} 1001.5n 0
++ 1057n 0 1058n {vdd} 1100.5n {vdd} 1101.5n 0 1157n 0 1158n {vdd} 1200.5n {vdd} 1201.5n 0 1348.5n 0
++ 1349.5n {vdd} 1400.5n {vdd} 1401.5n 0 1548.5n 0 1549.5n {vdd} 1600.5n {vdd} 1601.5n 0 1648.5n 0
++ 1649.5n {vdd} 1700.5n {vdd} 1701.5n 0)
+RDH dh_src dh 50
+RVH vh_src vh 50
+RDL dl_src dl 50
+RVL vl_src vl 50
+
+XPG vdd 0 phi1 phi2 en hold dh vh dl vl phi1e phi1eb phi1d phi1db phi2i phi2ib clkc
++ sa sab xa xab sb sbb xb xbb d1 d0 phase_gen
+
+* 20 fF per output, estimated wire load
+CPHI1E phi1e 0 20f
+CPHI1EB phi1eb 0 20f
+CPHI1D phi1d 0 20f
+CPHI1DB phi1db 0 20f
+CPHI2I phi2i 0 20f
+CPHI2IB phi2ib 0 20f
+CCLKC clkc 0 20f
+CSA sa 0 20f
+CSAB sab 0 20f
+CXA xa 0 20f
+CXAB xab 0 20f
+CSB sb 0 20f
+CSBB sbb 0 20f
+CXB xb 0 20f
+CXBB xbb 0 20f
+CD1 d1 0 20f
+CD0 d0 0 20f
+
+.control
+save v(vdd) i(vdd) v(phi1d) v(phi2i) v(sa) v(xa) v(sb) v(xb) v(vh) v(vl) v(d1) v(d0)
+tran 100p 1750n
+
+meas tran vsup find v(vdd) at=1n
+let half = vsup/2
+
+* count rising edges of a 0/1 waveform
+let sa_on = v(sa) gt half
+let xa_on = v(xa) gt half
+let sb_on = v(sb) gt half
+let xb_on = v(xb) gt half
+let vh_on = v(vh) gt half
+let vl_on = v(vl) gt half
+let n = length(sa_on)
+
+* count overlaps
+* Two Cc enables together show as a straight and a crossed select of one half both on.
+let overlap = (sa_on and xa_on) or (sb_on and xb_on)
+let steps = overlap[1,n-1] - overlap[0,n-2]
+let overlaps = length(steps)*mean(steps gt 0)
+
+* count selects ahead of their valid flag, VH for the plus side and VL for the minus side
+let early = (xa_on and not vh_on) or (xb_on and not vh_on) or (sa_on and not vl_on) or (sb_on and not vl_on)
+let steps = early[1,n-1] - early[0,n-2]
+let earlies = length(steps)*mean(steps gt 0)
+
+* find the gap from PHI1D fall to PHI2I rise, every cycle that runs
+let gap = 1
+let k = 5
+while k <= 16
+  if k ne 15
+    let tstart = k*100n + 40n
+    meas tran tfall when v(phi1d)=$&half fall=1 td=$&tstart
+    meas tran trise when v(phi2i)=$&half rise=1 td=$&tstart
+    if (trise - tfall) lt gap
+      let gap = trise - tfall
+    end
+  end
+  let k = k + 1
+end
+let gap = gap*1e9
+
+* check the code of cycle 2 (stopped) and cycles 5 to 16, read in the next PHI1
+let cycle = vector(13)
+let want_d1 = vector(13)
+let want_d0 = vector(13)
+compose cycle values 2 5 6 7 8 9 10 11 12 13 14 15 16
+compose want_d1 values 0 0 1 0 0 1 0 0 0 1 0 0 1
+compose want_d0 values 1 1 0 1 0 0 1 0 1 0 1 1 0
+let codes = 0
+let idx = 0
+while idx lt 13
+  let tread = cycle[idx]*100n + 140n
+  meas tran d1v find v(d1) at=$&tread
+  meas tran d0v find v(d0) at=$&tread
+  if ((d1v gt half) ne want_d1[idx]) or ((d0v gt half) ne want_d0[idx])
+    let codes = codes + 1
+  end
+  let idx = idx + 1
+end
+
+meas tran isupply avg i(vdd) from=100n to=500n
+let ipd = -isupply*1e6
+echo "overlap_count = $&overlaps"
+echo "early_select_count = $&earlies"
+echo "gap_ns = $&gap"
+echo "code_errors = $&codes"
+echo "supply_ua_powerdown = $&ipd"
+.endc
+
+.end

@@ -1,0 +1,65 @@
+fermdac stage: wake-up, dwell and ramp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/fermdac.spice
+.include ../circuits/mdac.spice
+.include next_stage.inc
+
+.param vdd=1.8
+.param t_enable=130n
+.param t_ramp=2.605u
+.param ramp_span=2.6u
+.param vin_dwell=0.6
+.param vin_low=-0.78
+.param vin_high=0.78
+
+* supplies
+VVDD vdd 0 {vdd}
+VVDDB vddb 0 {vdd}
+
+* clocks, enable and input through 50 ohm
+VPHI1 phi1_src 0 PULSE(0 {vdd} 0.5n 1n 1n 46n 100n)
+VPHI2 phi2_src 0 PULSE(0 {vdd} 50.5n 1n 1n 46n 100n)
+VEN en_src 0 PWL(0 0 {t_enable} 0 {t_enable+1n} {vdd})
+RPHI1 phi1_src phi1 50
+RPHI2 phi2_src phi2 50
+REN en_src en 50
+VINP inp_src 0 PWL(0 {0.9+vin_dwell/2} {t_ramp} {0.9+vin_dwell/2} {t_ramp+1n} {0.9+vin_low/2} {t_ramp+ramp_span} {0.9+vin_high/2})
+VINN inn_src 0 PWL(0 {0.9-vin_dwell/2} {t_ramp} {0.9-vin_dwell/2} {t_ramp+1n} {0.9-vin_low/2} {t_ramp+ramp_span} {0.9-vin_high/2})
+RINP inp_src inp 50
+RINN inn_src inn 50
+
+* reference levels through 50 ohm and 5 nH
+VREFP refp_src 0 1.3
+VREFN refn_src 0 0.5
+LREFP refp_src refp_l 5n
+LREFN refn_src refn_l 5n
+RREFP refp_l refp_set 50
+RREFN refn_l refn_set 50
+
+* ramp window marker
+VMARK mark 0 PWL(0 0 {t_ramp} 0 {t_ramp+1n} 1)
+RMARK mark 0 1meg
+
+* stage
+Xdut vdd 0 inp inn phi1 phi2 en refp_set refn_set outp outn d1 d0 ready refp refn fermdac
+
+* next stage and logic loads
+VREST vrest 0 0.9
+Xload_p vddb 0 outp phi2 phi1 vrest next_stage
+Xload_n vddb 0 outn phi2 phi1 vrest next_stage
+Xd1_load d1 0 0 vddb vddb d1_y sky130_fd_sc_hd__inv_1
+Xd0_load d0 0 0 vddb vddb d0_y sky130_fd_sc_hd__inv_1
+Xready_load ready 0 0 vddb vddb ready_y sky130_fd_sc_hd__inv_1
+
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+
+.control
+save phi1 phi2 en ready mark inp inn outp outn refp refn d1 d0 vdd refp_src refn_src vvdd#branch vrefp#branch vrefn#branch
+tran 0.1n 5.25u
+let power = -v(vdd)*i(vvdd) - v(refp_src)*i(vrefp) - v(refn_src)*i(vrefn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata stage.txt v(phi1) v(phi2) v(en) v(ready) v(mark) v(inp) v(inn) v(outp) v(outn) v(refp) v(refn) v(d1) v(d0) power
+.endc
+.end

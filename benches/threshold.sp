@@ -1,0 +1,96 @@
+fermdac MDAC: decisions at the comparator trip points
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/mdac.spice
+.include next_stage.inc
+.include mdac_fixture.inc
+
+.param vdd=1.8
+.param vin=0.2
+
+VVDD vdd 0 {vdd}
+VVDDB vddb 0 {vdd}
+
+* one conversion from the operating point: decision at 48 ns, residue at 98 ns
+VPHI1 phi1_src 0 PULSE({vdd} 0 47.5n 1n 1n 1u 2u)
+VPHI2 phi2_src 0 PULSE(0 {vdd} 50.5n 1n 1n 46n 2u)
+VINP inp_src 0 {0.9+vin/2}
+VINN inn_src 0 {0.9-vin/2}
+
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+
+.control
+save outp outn d1 d0 refp refn
+
+* bisect the trip point of each comparator, 14 steps from a 100 mV window
+let trip = vector(2)
+let centre = vector(2)
+let centre[0] = 0.2
+let centre[1] = -0.2
+let side = 0
+while side < 2
+  let low = centre[side] - 0.05
+  let high = centre[side] + 0.05
+  let step = 0
+  while step < 14
+    let middle = (low + high)/2
+    alterparam vin = $&middle
+    reset
+    tran 0.05n 112n
+    meas tran x_d1 find v(d1) at=110n
+    meas tran x_d0 find v(d0) at=110n
+    if side = 0
+      let above = x_d1 gt 0.9
+    else
+      let above = (x_d1 gt 0.9) + (x_d0 gt 0.9)
+    end
+    if above > 0
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let trip[side] = (low + high)/2
+  let side = side + 1
+end
+
+* residue error at 0.01, 0.1, 1 and 5 mV either side of each trip point
+let offsets = vector(8)
+let offsets[0] = -5m
+let offsets[1] = -1m
+let offsets[2] = -0.1m
+let offsets[3] = -0.01m
+let offsets[4] = 0.01m
+let offsets[5] = 0.1m
+let offsets[6] = 1m
+let offsets[7] = 5m
+let worst = 0
+let side = 0
+while side < 2
+  let index = 0
+  while index < 8
+    let level = trip[side] + offsets[index]
+    alterparam vin = $&level
+    reset
+    tran 0.05n 112n
+    meas tran x_d1 find v(d1) at=110n
+    meas tran x_d0 find v(d0) at=110n
+    meas tran x_vin find v(inp,inn) at=47n
+    meas tran x_vref find v(refp,refn) at=47n
+    meas tran x_res find v(outp,outn) at=97.5n
+    let m = (x_d1 gt 0.9) - (x_d1 lt 0.9)*(x_d0 lt 0.9)
+    let error = abs(x_res - 2*x_vin + m*x_vref)/1.6*100
+    if error > worst
+      let worst = error
+    end
+    let index = index + 1
+  end
+  let side = side + 1
+end
+let trip_high = trip[0]*1e3
+let trip_low = trip[1]*1e3
+echo "residue_error_pct = $&worst"
+echo "trip_high_mv = $&trip_high"
+echo "trip_low_mv = $&trip_low"
+.endc
+.end

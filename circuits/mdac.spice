@@ -1,0 +1,24 @@
+* fermdac MDAC with comparators
+.subckt mdac VDD VSS EN HOLD IBIAS INP INN PHI1 PHI2 REFP REFN VCM OUTP OUTN D1 D0
+
+* thresholds at +0.2 V and -0.2 V
+Xladder VDD VSS EN THH THL threshold_ladder
+Xcomp_high VDD VSS CLKC INP INN THH THL DH VH comparator
+Xcomp_low VDD VSS CLKC INP INN THL THH DL VL comparator
+
+* phases and Cc selects
+Xphase VDD VSS PHI1 PHI2 EN HOLD DH VH DL VL PHI1E PHI1EB PHI1D PHI1DB PHI2I PHI2IB CLKC
++ SA SAB XA XAB SB SBB XB XBB D1 D0 phase_gen
+
+* drawn core
+Xcore VDD VSS EN IBIAS INP INN REFP REFN VCM OUTP OUTN PHI1E PHI1EB PHI1D PHI1DB PHI2I PHI2IB
++ SA SAB XA XAB SB SBB XB XBB mdac_core
+
+* wire estimates, 100 um runs from the phase generator
+Cw_sa SA VSS 10f
+Cw_xa XA VSS 10f
+Cw_sb SB VSS 10f
+Cw_xb XB VSS 10f
+Cw_phi1d PHI1D VSS 15f
+Cw_phi2 PHI2I VSS 15f
+.ends mdac

@@ -1,0 +1,79 @@
+* Phase generator and code logic
+
+.subckt phase_gen VDD VSS PHI1 PHI2 EN HOLD DH VH DL VL PHI1E PHI1EB PHI1D PHI1DB PHI2I PHI2IB CLKC
++ SA SAB XA XAB SB SBB XB XBB D1 D0
+
+* run only with EN high and HOLD low
+Xnot_hold HOLD VSS VSS VDD VDD not_hold sky130_fd_sc_hd__inv_1
+Xstopped EN not_hold VSS VSS VDD VDD stopped sky130_fd_sc_hd__nand2_1
+Xrunning stopped VSS VSS VDD VDD running sky130_fd_sc_hd__inv_1
+
+* gate the clocks at the first gate
+* PHI1 goes to the pin next to VPWR, so that with stopped high its toggling only moves the
+* gate of a PMOS whose drain node is already charged.
+Xphi1_low PHI1 stopped VSS VSS VDD VDD phi1_low sky130_fd_sc_hd__nor2_4 $ _4: loaded by five cells, sets the CLKC edge
+Xphi2_low PHI2 running VSS VSS VDD VDD phi2_low sky130_fd_sc_hd__nand2_2 $ _2: loaded by three cells and two flop clocks
+
+* drive PHI1E and CLKC
+XPHI1E phi1_low VSS VSS VDD VDD PHI1E sky130_fd_sc_hd__inv_2 $ _2: summing-node switches, about 0.4 ns edges at 40 fF
+XPHI1EB phi1_low VSS VSS VDD VDD PHI1EB sky130_fd_sc_hd__buf_2 $ _2: matched to XPHI1E
+XCLKC phi1_low VSS VSS VDD VDD CLKC sky130_fd_sc_hd__buf_4 $ _4: two comparator clocks, short rise for the decision time
+
+* delay the fall of PHI1D by two gates
+Xphi1_high phi1_low VSS VSS VDD VDD phi1_high sky130_fd_sc_hd__inv_1
+Xphi1_low_late phi1_high VSS VSS VDD VDD phi1_low_late sky130_fd_sc_hd__inv_1
+Xphi1_late phi1_low phi1_low_late VSS VSS VDD VDD phi1_late sky130_fd_sc_hd__nand2_1
+XPHI1D phi1_late VSS VSS VDD VDD PHI1D sky130_fd_sc_hd__buf_4 $ _4: several sampling switches, 0.5 ns edges at 80 fF
+XPHI1DB phi1_late VSS VSS VDD VDD PHI1DB sky130_fd_sc_hd__inv_4 $ _4: matched to XPHI1D
+
+* drive PHI2I
+XPHI2I phi2_low VSS VSS VDD VDD PHI2I sky130_fd_sc_hd__inv_4 $ _4: several switches and the select gates, 0.5 ns edges at 80 fF
+XPHI2IB phi2_low VSS VSS VDD VDD PHI2IB sky130_fd_sc_hd__buf_4 $ _4: matched to XPHI2I
+
+* qualify the decisions
+* Delay each valid flag by two gates and each decision by one, so that a decision and its
+* flag arriving together never qualify the wrong side for an instant.
+Xhigh_valid VH VSS VSS VDD VDD high_valid sky130_fd_sc_hd__buf_1
+Xlow_valid VL VSS VSS VDD VDD low_valid sky130_fd_sc_hd__buf_1
+Xhigh_below DH VSS VSS VDD VDD high_below sky130_fd_sc_hd__inv_1
+Xlow_below DL VSS VSS VDD VDD low_below sky130_fd_sc_hd__inv_1
+Xplus_b high_valid DH VSS VSS VDD VDD plus_b sky130_fd_sc_hd__nand2_1
+Xzero_high_b high_valid high_below VSS VSS VDD VDD zero_high_b sky130_fd_sc_hd__nand2_1
+Xzero_low_b low_valid DL VSS VSS VDD VDD zero_low_b sky130_fd_sc_hd__nand2_1
+Xminus_b low_valid low_below VSS VSS VDD VDD minus_b sky130_fd_sc_hd__nand2_1
+Xplus_b_late plus_b VSS VSS VDD VDD plus_b_late sky130_fd_sc_hd__buf_1
+Xplus plus_b_late VSS VSS VDD VDD plus sky130_fd_sc_hd__inv_1
+Xzero_high zero_high_b VSS VSS VDD VDD zero_high sky130_fd_sc_hd__inv_1
+Xzero_low zero_low_b VSS VSS VDD VDD zero_low sky130_fd_sc_hd__inv_1
+Xminus minus_b VSS VSS VDD VDD minus sky130_fd_sc_hd__inv_1
+
+* gate the Cc enables with PHI2I
+* A late plus decision must drop the minus enable before it raises its own. The minus veto
+* is taken from plus_b, three gates ahead of the plus enable.
+Xenable_plus_b PHI2I plus VSS VSS VDD VDD enable_plus_b sky130_fd_sc_hd__nand2_1
+Xenable_zero_b PHI2I zero_high zero_low VSS VSS VDD VDD enable_zero_b sky130_fd_sc_hd__nand3_1
+Xenable_minus_b PHI2I minus plus_b VSS VSS VDD VDD enable_minus_b sky130_fd_sc_hd__nand3_1
+
+* decode the selects
+Xsa_on enable_minus_b enable_zero_b VSS VSS VDD VDD sa_on sky130_fd_sc_hd__nand2_1
+Xxa_on enable_plus_b VSS VSS VDD VDD xa_on sky130_fd_sc_hd__inv_1
+Xsb_on enable_minus_b VSS VSS VDD VDD sb_on sky130_fd_sc_hd__inv_1
+Xxb_on enable_zero_b enable_plus_b VSS VSS VDD VDD xb_on sky130_fd_sc_hd__nand2_1
+
+* drive the selects
+XSA sa_on VSS VSS VDD VDD SA sky130_fd_sc_hd__buf_4 $ _4: Cc top-plate switches, 0.5 ns edges at 80 fF
+XSAB sa_on VSS VSS VDD VDD SAB sky130_fd_sc_hd__inv_4 $ _4: matched to XSA
+XXA xa_on VSS VSS VDD VDD XA sky130_fd_sc_hd__buf_4 $ _4: as XSA
+XXAB xa_on VSS VSS VDD VDD XAB sky130_fd_sc_hd__inv_4 $ _4: as XSAB
+XSB sb_on VSS VSS VDD VDD SB sky130_fd_sc_hd__buf_4 $ _4: as XSA
+XSBB sb_on VSS VSS VDD VDD SBB sky130_fd_sc_hd__inv_4 $ _4: as XSAB
+XXB xb_on VSS VSS VDD VDD XB sky130_fd_sc_hd__buf_4 $ _4: as XSA
+XXBB xb_on VSS VSS VDD VDD XBB sky130_fd_sc_hd__inv_4 $ _4: as XSAB
+
+* register the code at the fall of PHI2
+* With the stage stopped, D1 D0 rest at 01, the code of m = 0.
+Xd0_next plus minus VSS VSS VDD VDD d0_next sky130_fd_sc_hd__nor2_1
+XD1 phi2_low plus running VSS VSS VDD VDD D1 sky130_fd_sc_hd__dfrtp_2 $ _2: drives the next stage and the output pins
+XD0 phi2_low d0_next running VSS VSS VDD VDD D0 sky130_fd_sc_hd__dfstp_2 $ _2: as XD1
+
+.ends phase_gen

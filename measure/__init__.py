@@ -1,0 +1,1 @@
+"""Figures of the fermdac benches, taken from ngspice records."""

@@ -1,0 +1,104 @@
+"""Stage bench figures"""
+
+import numpy as np
+
+from .record import RecordError, at, crossings, main, read
+
+FULL_SCALE = 1.6
+CODES = {(0, 0): -1, (0, 1): 0, (1, 0): 1}
+COLUMNS = ["phi1", "phi2", "en", "ready", "mark", "inp", "inn", "outp", "outn", "refp", "refn", "d1", "d0", "power"]
+
+
+def conversions(time, phi1, phi2, logic_high):
+    """Pair each PHI1 fall with the PHI2 fall that follows it: (sampling instant, residue instant)."""
+    phi1_falls = crossings(time, phi1, logic_high / 2, rising=False)
+    phi2_falls = crossings(time, phi2, logic_high / 2, rising=False)
+    pairs = []
+    for start in phi1_falls:
+        later = phi2_falls[phi2_falls > start]
+        if len(later):
+            pairs.append((start, later[0]))
+    if not pairs:
+        raise RecordError("no complete conversion in the record")
+    return np.array(pairs)
+
+
+def code(d1, d0):
+    """m from the registered bits; 11 is no code."""
+    return CODES.get((int(d1), int(d0)), None)
+
+
+def measure(path):
+    data = read(path, COLUMNS)
+    time = data["time"]
+    logic_high = float(np.max(data["phi1"]))
+    if logic_high < 1.0:
+        raise RecordError("PHI1 never reaches a logic high")
+
+    # Find enable and ready
+    en_rises = crossings(time, data["en"], logic_high / 2, rising=True)
+    ready_rises = crossings(time, data["ready"], logic_high / 2, rising=True)
+    if not len(en_rises):
+        raise RecordError("EN never rises")
+    ready_after = ready_rises[ready_rises > en_rises[0]]
+    if not len(ready_after):
+        raise RecordError("READY never rises after EN")
+    enable, ready = en_rises[0], ready_after[0]
+    ramp_start = crossings(time, data["mark"], 0.5, rising=True)
+    if not len(ramp_start):
+        raise RecordError("the ramp marker never rises")
+    ramp_start = ramp_start[0]
+
+    # Sample every conversion
+    pairs = conversions(time, data["phi1"], data["phi2"], logic_high)
+    pairs = pairs[pairs[:, 1] + 10e-9 < time[-1]]
+    sample, hold = pairs[:, 0], pairs[:, 1]
+    vin = at(time, data["inp"] - data["inn"], sample)
+    vref_sampled = at(time, data["refp"] - data["refn"], sample)
+    vref_amplified = at(time, data["refp"] - data["refn"], hold)
+    residue = at(time, data["outp"] - data["outn"], hold)
+    d1 = at(time, data["d1"], hold + 10e-9) > logic_high / 2
+    d0 = at(time, data["d0"], hold + 10e-9) > logic_high / 2
+    codes = [code(*pair) for pair in zip(d1, d0)]
+
+    # Dwell after ready
+    dwell = (hold > ready) & (sample < ramp_start)
+    if dwell.sum() < 2:
+        raise RecordError(f"{dwell.sum()} residues between READY and the ramp; the dwell needs at least two")
+    settled = residue[dwell][-1]
+    ready_error = np.max(np.abs(residue[dwell] - settled)) / FULL_SCALE * 100
+    floor = max(np.ptp(vref_sampled[dwell]), np.ptp(vref_amplified[dwell])) * 1e3
+
+    # Ramp through all codes
+    ramp = sample > ramp_start + 1e-9
+    if ramp.sum() < 3:
+        raise RecordError(f"only {ramp.sum()} conversions in the ramp")
+    seen = {codes[index] for index in np.nonzero(ramp)[0]}
+    errors = []
+    for index in np.nonzero(ramp)[0]:
+        if codes[index] is None:
+            errors.append(100.0)
+        else:
+            ideal = 2 * vin[index] - codes[index] * vref_sampled[index]
+            errors.append(abs(residue[index] - ideal) / FULL_SCALE * 100)
+    spread = max(np.ptp(vref_sampled[ramp]), np.ptp(vref_amplified[ramp])) * 1e3
+
+    # Average power over the ramp
+    window = (time >= sample[ramp][0]) & (time <= hold[ramp][-1])
+    active = np.trapezoid(data["power"][window], time[window]) / (time[window][-1] - time[window][0]) * 1e3
+
+    return {
+        "ready_us": (ready - enable) * 1e6,
+        "ready_error_pct": ready_error,
+        "ref_spread_mv": spread,
+        "spread_floor_mv": floor,
+        "residue_error_pct": max(errors),
+        "active_mw": active,
+        "ramp_conversions": float(ramp.sum()),
+        "ramp_codes": float(len(seen - {None})),
+        "invalid_codes": float(sum(codes[index] is None for index in np.nonzero(ramp)[0])),
+    }
+
+
+if __name__ == "__main__":
+    raise SystemExit(main(measure))

@@ -1,0 +1,56 @@
+# Block interfaces
+
+Every block is one `.subckt` in `circuits/NAME.spice`, with the ports below in this order. Supplies are VDD and VSS. Logic levels are VSS and VDD. EN is active high, and with EN low every block draws no static current and parks its outputs as listed.
+
+## Stage
+
+| Cell | Ports |
+|---|---|
+| fermdac | VDD VSS INP INN PHI1 PHI2 EN REFP_SET REFN_SET OUTP OUTN D1 D0 READY REFP REFN |
+| mdac | VDD VSS EN HOLD IBIAS INP INN PHI1 PHI2 REFP REFN VCM OUTP OUTN D1 D0 |
+
+## Analog leaves
+
+| Cell | Ports | Notes |
+|---|---|---|
+| bias_cgm | VDD VSS EN IB_OTA IB_REFP IB_REFN | Each IB_* output sources 10 uA (tt) from a PMOS mirror into the diode-connected NMOS of its consumer. Zero current with EN low. |
+| refbuf_p | VDD VSS EN IBIAS REFP_SET REFP | PMOS flipped voltage follower, REFP = REFP_SET, 20 pF cap_mim_m3_1 inside. IBIAS takes 10 uA into an NMOS diode. REFP parked at VSS with EN low. |
+| refbuf_n | VDD VSS EN IBIAS REFN_SET REFN | NMOS flipped voltage follower, REFN = REFN_SET, 20 pF cap_mim_m3_1 inside. REFN parked at VDD with EN low. |
+| vcm_divider | VDD VSS EN REFP REFN VCM | VCM = (REFP + REFN)/2 from res_high_po, decoupled. Open with EN low. |
+| threshold_ladder | VDD VSS EN THH THL | THH = VDD/2 + VDD/18, THL = VDD/2 - VDD/18 (1.0 V and 0.8 V at 1.8 V). Off with EN low. |
+| comparator | VDD VSS CLK INP INN THP THN DOUT VALID | StrongARM. Resets with CLK low, decides on the rising edge. DOUT is high when INP - INN > THP - THN. VALID (XOR of the latch outputs) is low in reset and rises once decided. |
+| mdac_core | VDD VSS EN IBIAS INP INN REFP REFN VCM OUTP OUTN PHI1E PHI1EB PHI1D PHI1DB PHI2 PHI2B SA SAB XA XAB SB SBB XB XBB | ota_fc, cmfb_sc and cap_array. IBIAS takes 10 uA into an NMOS diode. |
+| phase_gen | VDD VSS PHI1 PHI2 EN HOLD DH VH DL VL PHI1E PHI1EB PHI1D PHI1DB PHI2I PHI2IB CLKC SA SAB XA XAB SB SBB XB XBB D1 D0 | sky130_fd_sc_hd cells. |
+
+mdac_core holds ota_fc, cmfb_sc and cap_array, each in its own file, with ports of its own choosing.
+
+## Logic
+
+| Cell | Ports | Notes |
+|---|---|---|
+| wake_sequencer | VDD VSS PHI1 EN BIAS_EN HOLD READY | SystemVerilog in `rtl/`, synthesised to sky130_fd_sc_hd and written as SPICE by `make sequencer`. |
+
+## Switch phases
+
+| Signal | High | Closes |
+|---|---|---|
+| PHI1E | PHI1, early fall | summing nodes and Cc top plates to VCM, OTA outputs shorted, CMFB refresh |
+| PHI1D | PHI1, falls a gate delay after PHI1E | Cs and Cf bottom plates to INP or INN, Cc bottom plates to REFP (positive side) or REFN (negative side) |
+| PHI2 | PHI2 | Cf bottom plates to the outputs, Cs bottom plates shorted, the four Cc bottom plates shorted |
+| SA | PHI2 and m = -1 or 0 | Cc half a top plates straight to their own summing node |
+| XA | PHI2 and m = +1 | Cc half a top plates crossed |
+| SB | PHI2 and m = -1 | Cc half b top plates straight |
+| XB | PHI2 and m = 0 or +1 | Cc half b top plates crossed |
+| CLKC | PHI1 low | comparators decide at its rise |
+
+The names ending in B are the complements, for the PMOS gates of the transmission gates. With HOLD high or EN low, phase_gen holds PHI1E and PHI1D high, PHI2 and every Cc select low and CLKC low, so the core stays in its PHI1 state with the CMFB precharged.
+
+Code logic in phase_gen, with each comparator's decision DH or DL and valid flag VH or VL:
+
+| m | D1 D0 | Cc enable |
+|---|---|---|
+| +1 | 10 | VH and DH |
+| 0 | 01 | VH and not DH and VL and DL, or no valid decision (then no Cc enable) |
+| -1 | 00 | VL and not DL, and not (VH and DH) |
+
+D1 and D0 are registered at the fall of PHI2.
