@@ -14,28 +14,35 @@ VVDDB vddb 0 {vdd}
 VPHI1 phi1_src 0 PULSE(0 {vdd} 0.5n 1n 1n 46n {period})
 VPHI2 phi2_src 0 PULSE(0 {vdd} 50.5n 1n 1n 296n {period})
 
-* one level a conversion, changed 20 ns into PHI2: warm-up, then two in each code region
-.param v0=0.25 v1=0.25 v2=0.75 v3=-0.15 v4=0.15 v5=-0.75 v6=-0.25
-VINP inp_src 0 PWL(0 {0.9+v0/2}
-+ {0*period+71n} {0.9+v0/2} {0*period+72n} {0.9+v1/2}
-+ {1*period+71n} {0.9+v1/2} {1*period+72n} {0.9+v2/2}
-+ {2*period+71n} {0.9+v2/2} {2*period+72n} {0.9+v3/2}
-+ {3*period+71n} {0.9+v3/2} {3*period+72n} {0.9+v4/2}
-+ {4*period+71n} {0.9+v4/2} {4*period+72n} {0.9+v5/2}
-+ {5*period+71n} {0.9+v5/2} {5*period+72n} {0.9+v6/2})
-VINN inn_src 0 PWL(0 {0.9-v0/2}
-+ {0*period+71n} {0.9-v0/2} {0*period+72n} {0.9-v1/2}
-+ {1*period+71n} {0.9-v1/2} {1*period+72n} {0.9-v2/2}
-+ {2*period+71n} {0.9-v2/2} {2*period+72n} {0.9-v3/2}
-+ {3*period+71n} {0.9-v3/2} {3*period+72n} {0.9-v4/2}
-+ {4*period+71n} {0.9-v4/2} {4*period+72n} {0.9-v5/2}
-+ {5*period+71n} {0.9-v5/2} {5*period+72n} {0.9-v6/2})
+* one level a conversion, changed 20 ns into PHI2: three warm-up conversions, then two in each code region
+.param w0=0.25 w1=-0.15 w2=-0.25
+.param v1=0.25 v2=0.75 v3=-0.15 v4=0.15 v5=-0.75 v6=-0.25
+VINP inp_src 0 PWL(0 {0.9+w0/2}
++ {0*period+71n} {0.9+w0/2} {0*period+72n} {0.9+w1/2}
++ {1*period+71n} {0.9+w1/2} {1*period+72n} {0.9+w2/2}
++ {2*period+71n} {0.9+w2/2} {2*period+72n} {0.9+v1/2}
++ {3*period+71n} {0.9+v1/2} {3*period+72n} {0.9+v2/2}
++ {4*period+71n} {0.9+v2/2} {4*period+72n} {0.9+v3/2}
++ {5*period+71n} {0.9+v3/2} {5*period+72n} {0.9+v4/2}
++ {6*period+71n} {0.9+v4/2} {6*period+72n} {0.9+v5/2}
++ {7*period+71n} {0.9+v5/2} {7*period+72n} {0.9+v6/2})
+VINN inn_src 0 PWL(0 {0.9-w0/2}
++ {0*period+71n} {0.9-w0/2} {0*period+72n} {0.9-w1/2}
++ {1*period+71n} {0.9-w1/2} {1*period+72n} {0.9-w2/2}
++ {2*period+71n} {0.9-w2/2} {2*period+72n} {0.9-v1/2}
++ {3*period+71n} {0.9-v1/2} {3*period+72n} {0.9-v2/2}
++ {4*period+71n} {0.9-v2/2} {4*period+72n} {0.9-v3/2}
++ {5*period+71n} {0.9-v3/2} {5*period+72n} {0.9-v4/2}
++ {6*period+71n} {0.9-v4/2} {6*period+72n} {0.9-v5/2}
++ {7*period+71n} {0.9-v5/2} {7*period+72n} {0.9-v6/2})
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+.options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 
 .control
 save inp inn outp outn d1 d0 vamp_p#branch vamp_n#branch
-tran 0.1n 2.47u
+tran 1n 3.17u
+let vin_d = v(inp) - v(inn)
+let vout_d = v(outp) - v(outn)
 let vin = vector(7)
 let res = vector(7)
 let code = vector(7)
@@ -47,13 +54,13 @@ let qn_amplify = vector(7)
 * sample each conversion
 let k = 1
 while k < 7
-  let t_sample = k*350n + 47n
-  let t_residue = k*350n + 347.5n
-  let t_code = k*350n + 360n
-  let t_start = k*350n - 2n
-  let t_mid = k*350n + 49.5n
-  meas tran x_vin find v(inp,inn) at=$&t_sample
-  meas tran x_res find v(outp,outn) at=$&t_residue
+  let t_sample = (k+2)*350n + 47n
+  let t_residue = (k+2)*350n + 347.5n
+  let t_code = (k+2)*350n + 360n
+  let t_start = (k+2)*350n - 2n
+  let t_mid = (k+2)*350n + 49.5n
+  meas tran x_vin find vin_d at=$&t_sample
+  meas tran x_res find vout_d at=$&t_residue
   meas tran x_d1 find v(d1) at=$&t_code
   meas tran x_d0 find v(d0) at=$&t_code
   meas tran x_qps integ i(vamp_p) from=$&t_start to=$&t_mid

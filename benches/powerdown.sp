@@ -43,7 +43,7 @@ Xready_load ready 0 0 vddb vddb ready_y sky130_fd_sc_hd__inv_1
 
 .control
 save vvdd#branch vrefp#branch vrefn#branch vinp#branch vinn#branch refp refn outp outn
-tran 0.1n 1.5u
+tran 1n 1.5u
 meas tran x_vdd avg i(vvdd) from=0.5u to=1.5u
 meas tran x_refp avg i(vrefp) from=0.5u to=1.5u
 meas tran x_refn avg i(vrefn) from=0.5u to=1.5u

@@ -27,18 +27,19 @@ VINN inn_src 0 PWL(0 {0.9-v0/2}
 + {2*period+71n} {0.9-v2/2} {2*period+72n} {0.9-v3/2}
 + {3*period+71n} {0.9-v3/2} {3*period+72n} {0.9-v4/2})
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+.options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 
 .control
 save outp outn
 
 * residues at the end of a 47 ns PHI2
-tran 0.05n 0.5u
+tran 1n 0.5u
+let vout_d = v(outp) - v(outn)
 let fast = vector(5)
 let k = 1
 while k < 5
   let t_residue = k*100n + 97.5n
-  meas tran x_fast find v(outp,outn) at=$&t_residue
+  meas tran x_fast find vout_d at=$&t_residue
   let fast[k] = x_fast
   let k = k + 1
 end
@@ -46,19 +47,20 @@ end
 * settled residues after a 297 ns PHI2
 alterparam period=350n
 reset
-tran 0.05n 1.75u
+tran 1n 1.75u
+let vout_d = v(outp) - v(outn)
 let slow = vector(5)
 let k = 1
 while k < 5
   let t_residue = k*350n + 347.5n
-  meas tran x_slow find v(outp,outn) at=$&t_residue
+  meas tran x_slow find vout_d at=$&t_residue
   let slow[k] = x_slow
   let k = k + 1
 end
 
 * time to 0.05% of full scale for the full-scale step
 let final = slow[1]
-let deviation = abs(v(outp,outn) - final)
+let deviation = abs(vout_d - final)
 meas tran x_settled when deviation=0.8m cross=last from=401n to=697n
 let settle_time = (x_settled - 401n)*1e9
 

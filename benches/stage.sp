@@ -51,15 +51,15 @@ Xd1_load d1 0 0 vddb vddb d1_y sky130_fd_sc_hd__inv_1
 Xd0_load d0 0 0 vddb vddb d0_y sky130_fd_sc_hd__inv_1
 Xready_load ready 0 0 vddb vddb ready_y sky130_fd_sc_hd__inv_1
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+.options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 
 .control
-save phi1 phi2 en ready mark inp inn outp outn refp refn d1 d0 vdd refp_src refn_src vvdd#branch vrefp#branch vrefn#branch
-tran 0.1n 5.25u
+save phi1 phi2 en ready mark inp inn outp outn refp refn refp_set refn_set d1 d0 vdd refp_src refn_src vvdd#branch vrefp#branch vrefn#branch
+tran 1n 5.25u
 let power = -v(vdd)*i(vvdd) - v(refp_src)*i(vrefp) - v(refn_src)*i(vrefn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata stage.txt v(phi1) v(phi2) v(en) v(ready) v(mark) v(inp) v(inn) v(outp) v(outn) v(refp) v(refn) v(d1) v(d0) power
+wrdata stage.txt v(phi1) v(phi2) v(en) v(ready) v(mark) v(inp) v(inn) v(outp) v(outn) v(refp) v(refn) v(refp_set) v(refn_set) v(d1) v(d0) power
 .endc
 .end

@@ -16,12 +16,15 @@ VPHI2 phi2_src 0 PULSE(0 {vdd} 50.5n 1n 1n 46n 2u)
 VINP inp_src 0 {0.9+vin/2}
 VINN inn_src 0 {0.9-vin/2}
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+.options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 
 .control
-save outp outn d1 d0 refp refn
+save inp inn outp outn d1 d0 refp refn
 
 * bisect the trip point of each comparator, 14 steps from a 100 mV window
+* Loop state lives in the const plot, and each result crosses over as a shell variable,
+* because every reset and tran makes a new current plot.
+setplot const
 let trip = vector(2)
 let centre = vector(2)
 let centre[0] = 0.2
@@ -35,13 +38,18 @@ while side < 2
     let middle = (low + high)/2
     alterparam vin = $&middle
     reset
-    tran 0.05n 112n
+    tran 0.5n 112n
     meas tran x_d1 find v(d1) at=110n
     meas tran x_d0 find v(d0) at=110n
+    set d1_now = "$&x_d1"
+    set d0_now = "$&x_d0"
+    setplot const
+    let d1_level = $d1_now
+    let d0_level = $d0_now
     if side = 0
-      let above = x_d1 gt 0.9
+      let above = d1_level gt 0.9
     else
-      let above = (x_d1 gt 0.9) + (x_d0 gt 0.9)
+      let above = (d1_level gt 0.9) + (d0_level gt 0.9)
     end
     if above > 0
       let high = middle
@@ -72,16 +80,22 @@ while side < 2
     let level = trip[side] + offsets[index]
     alterparam vin = $&level
     reset
-    tran 0.05n 112n
+    tran 0.5n 112n
+    let vin_d = v(inp) - v(inn)
+    let vout_d = v(outp) - v(outn)
+    let vref_d = v(refp) - v(refn)
     meas tran x_d1 find v(d1) at=110n
     meas tran x_d0 find v(d0) at=110n
-    meas tran x_vin find v(inp,inn) at=47n
-    meas tran x_vref find v(refp,refn) at=47n
-    meas tran x_res find v(outp,outn) at=97.5n
+    meas tran x_vin find vin_d at=47n
+    meas tran x_vref find vref_d at=47n
+    meas tran x_res find vout_d at=97.5n
     let m = (x_d1 gt 0.9) - (x_d1 lt 0.9)*(x_d0 lt 0.9)
     let error = abs(x_res - 2*x_vin + m*x_vref)/1.6*100
-    if error > worst
-      let worst = error
+    set error_now = "$&error"
+    setplot const
+    let error_level = $error_now
+    if error_level > worst
+      let worst = error_level
     end
     let index = index + 1
   end

@@ -26,9 +26,19 @@ Xphi1_late phi1_low phi1_low_late VSS VSS VDD VDD phi1_late sky130_fd_sc_hd__nan
 XPHI1D phi1_late VSS VSS VDD VDD PHI1D sky130_fd_sc_hd__buf_4 $ _4: several sampling switches, 0.5 ns edges at 80 fF
 XPHI1DB phi1_late VSS VSS VDD VDD PHI1DB sky130_fd_sc_hd__inv_4 $ _4: matched to XPHI1D
 
-* drive PHI2I
-XPHI2I phi2_low VSS VSS VDD VDD PHI2I sky130_fd_sc_hd__inv_4 $ _4: several switches and the select gates, 0.5 ns edges at 80 fF
-XPHI2IB phi2_low VSS VSS VDD VDD PHI2IB sky130_fd_sc_hd__buf_4 $ _4: matched to XPHI2I
+* drive PHI2I, its fall held back behind the Cc selects
+* The selects open first, while the loop still holds the summing nodes, so that the injection
+* of the Cf and bottom-plate switches never reaches the Cc charge and the next reference draw.
+Xphi2_early phi2_low VSS VSS VDD VDD phi2_early sky130_fd_sc_hd__inv_2 $ _2: select gates and the delay line
+Xphi2_delay1 phi2_early VSS VSS VDD VDD phi2_delay1 sky130_fd_sc_hd__inv_1
+Xphi2_delay2 phi2_delay1 VSS VSS VDD VDD phi2_delay2 sky130_fd_sc_hd__inv_1
+Xphi2_delay3 phi2_delay2 VSS VSS VDD VDD phi2_delay3 sky130_fd_sc_hd__inv_1
+Xphi2_delay4 phi2_delay3 VSS VSS VDD VDD phi2_delay4 sky130_fd_sc_hd__inv_1
+Xphi2_delay5 phi2_delay4 VSS VSS VDD VDD phi2_delay5 sky130_fd_sc_hd__inv_1
+Xphi2_delay6 phi2_delay5 VSS VSS VDD VDD phi2_delay6 sky130_fd_sc_hd__inv_1
+Xphi2_held phi2_early phi2_delay6 VSS VSS VDD VDD phi2_held_b sky130_fd_sc_hd__nor2_1
+XPHI2I phi2_held_b VSS VSS VDD VDD PHI2I sky130_fd_sc_hd__inv_4 $ _4: several switches, 0.5 ns edges at 80 fF
+XPHI2IB phi2_held_b VSS VSS VDD VDD PHI2IB sky130_fd_sc_hd__buf_4 $ _4: matched to XPHI2I
 
 * qualify the decisions
 * Delay each valid flag by two gates and each decision by one, so that a decision and its
@@ -47,12 +57,12 @@ Xzero_high zero_high_b VSS VSS VDD VDD zero_high sky130_fd_sc_hd__inv_1
 Xzero_low zero_low_b VSS VSS VDD VDD zero_low sky130_fd_sc_hd__inv_1
 Xminus minus_b VSS VSS VDD VDD minus sky130_fd_sc_hd__inv_1
 
-* gate the Cc enables with PHI2I
+* gate the Cc enables with the early PHI2
 * A late plus decision must drop the minus enable before it raises its own. The minus veto
 * is taken from plus_b, three gates ahead of the plus enable.
-Xenable_plus_b PHI2I plus VSS VSS VDD VDD enable_plus_b sky130_fd_sc_hd__nand2_1
-Xenable_zero_b PHI2I zero_high zero_low VSS VSS VDD VDD enable_zero_b sky130_fd_sc_hd__nand3_1
-Xenable_minus_b PHI2I minus plus_b VSS VSS VDD VDD enable_minus_b sky130_fd_sc_hd__nand3_1
+Xenable_plus_b phi2_early plus VSS VSS VDD VDD enable_plus_b sky130_fd_sc_hd__nand2_1
+Xenable_zero_b phi2_early zero_high zero_low VSS VSS VDD VDD enable_zero_b sky130_fd_sc_hd__nand3_1
+Xenable_minus_b phi2_early minus plus_b VSS VSS VDD VDD enable_minus_b sky130_fd_sc_hd__nand3_1
 
 * decode the selects
 Xsa_on enable_minus_b enable_zero_b VSS VSS VDD VDD sa_on sky130_fd_sc_hd__nand2_1

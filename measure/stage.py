@@ -5,19 +5,26 @@ import numpy as np
 from .record import RecordError, at, crossings, main, read
 
 FULL_SCALE = 1.6
+EDGE_LEAD = 0.5e-9
+FLOOR_CONVERSIONS = 5
 CODES = {(0, 0): -1, (0, 1): 0, (1, 0): 1}
-COLUMNS = ["phi1", "phi2", "en", "ready", "mark", "inp", "inn", "outp", "outn", "refp", "refn", "d1", "d0", "power"]
+COLUMNS = ["phi1", "phi2", "en", "ready", "mark", "inp", "inn", "outp", "outn", "refp", "refn", "refp_set", "refn_set", "d1", "d0",
+           "power"]
 
 
 def conversions(time, phi1, phi2, logic_high):
-    """Pair each PHI1 fall with the PHI2 fall that follows it: (sampling instant, residue instant)."""
+    """Pair each PHI1 fall with the PHI2 fall that follows it: (sampling instant, residue instant).
+
+    The residue is taken where the 1 ns fall of PHI2 begins, half an edge ahead of its mid-point,
+    because the next stage's sampling switch couples the edge itself into the outputs.
+    """
     phi1_falls = crossings(time, phi1, logic_high / 2, rising=False)
     phi2_falls = crossings(time, phi2, logic_high / 2, rising=False)
     pairs = []
     for start in phi1_falls:
         later = phi2_falls[phi2_falls > start]
         if len(later):
-            pairs.append((start, later[0]))
+            pairs.append((start, later[0] - EDGE_LEAD))
     if not pairs:
         raise RecordError("no complete conversion in the record")
     return np.array(pairs)
@@ -67,7 +74,9 @@ def measure(path):
         raise RecordError(f"{dwell.sum()} residues between READY and the ramp; the dwell needs at least two")
     settled = residue[dwell][-1]
     ready_error = np.max(np.abs(residue[dwell] - settled)) / FULL_SCALE * 100
-    floor = max(np.ptp(vref_sampled[dwell]), np.ptp(vref_amplified[dwell])) * 1e3
+    # Take the numerical floor from the end of the dwell, where the references have settled
+    last = np.nonzero(dwell)[0][-FLOOR_CONVERSIONS:]
+    floor = max(np.ptp(vref_sampled[last]), np.ptp(vref_amplified[last])) * 1e3
 
     # Ramp through all codes
     ramp = sample > ramp_start + 1e-9
@@ -83,6 +92,11 @@ def measure(path):
             errors.append(abs(residue[index] - ideal) / FULL_SCALE * 100)
     spread = max(np.ptp(vref_sampled[ramp]), np.ptp(vref_amplified[ramp])) * 1e3
 
+    # Reference levels against their set points over the ramp
+    instants = np.concatenate([sample[ramp], hold[ramp]])
+    refp_error = np.max(np.abs(at(time, data["refp"] - data["refp_set"], instants))) * 1e3
+    refn_error = np.max(np.abs(at(time, data["refn"] - data["refn_set"], instants))) * 1e3
+
     # Average power over the ramp
     window = (time >= sample[ramp][0]) & (time <= hold[ramp][-1])
     active = np.trapezoid(data["power"][window], time[window]) / (time[window][-1] - time[window][0]) * 1e3
@@ -93,6 +107,8 @@ def measure(path):
         "ref_spread_mv": spread,
         "spread_floor_mv": floor,
         "residue_error_pct": max(errors),
+        "refp_error_mv": refp_error,
+        "refn_error_mv": refn_error,
         "active_mw": active,
         "ramp_conversions": float(ramp.sum()),
         "ramp_codes": float(len(seen - {None})),

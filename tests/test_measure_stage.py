@@ -23,7 +23,8 @@ def edge(time, when):
     return VDD * np.clip((time - when) / 1e-9 + 0.5, 0, 1)
 
 
-def synthetic(path, *, first_error=0.8e-3, ramp_error=(12, 2.4e-3), spread=(0.3e-3, 0.6e-3), power=2.5e-3, drop=None):
+def synthetic(path, *, first_error=0.8e-3, ramp_error=(12, 2.4e-3), spread=(0.3e-3, 0.6e-3), power=2.5e-3, drop=None,
+              edge_glitch=0.0):
     """Write a record of an ideal stage with known errors: the first residue after READY is off by first_error,
     the residue of ramp conversion ramp_error[0] by ramp_error[1], and REFP - REFN moves by spread[0] at the
     end of PHI1 for m = +1 and by spread[1] at the end of PHI2 for m = -1."""
@@ -43,6 +44,9 @@ def synthetic(path, *, first_error=0.8e-3, ramp_error=(12, 2.4e-3), spread=(0.3e
     residue += np.where(conversion == 14, first_error, 0)
     residue += np.where(ramp_index == ramp_error[0], ramp_error[1], 0)
     out = np.where(in_phi2, residue, 0)
+    # Couple the PHI2 fall into the outputs, as a next-stage switch does
+    phase = np.mod(time, PERIOD)
+    out += np.where((phase > 97.6e-9) & (phase < 98.6e-9), edge_glitch, 0)
     # Register the code at the fall of PHI2
     latest = np.floor((time - 98e-9) / PERIOD).astype(int) - 25
     latest_vin = np.where(latest < 0, 0.6, -0.75 + 0.05 * np.maximum(latest, 0))
@@ -53,6 +57,7 @@ def synthetic(path, *, first_error=0.8e-3, ramp_error=(12, 2.4e-3), spread=(0.3e
         "time": time, "phi1": phi1, "phi2": phi2, "en": edge(time, enable), "ready": edge(time, ready),
         "mark": (time > ramp_start).astype(float), "inp": 0.9 + vin / 2, "inn": 0.9 - vin / 2,
         "outp": 0.9 + out / 2, "outn": 0.9 - out / 2, "refp": 0.9 + vref / 2, "refn": 0.9 - vref / 2,
+        "refp_set": 0.9 + vref / 2 - 2.4e-3, "refn_set": 0.9 - vref / 2 + 1.1e-3,
         "d1": d1, "d0": d0, "power": np.full_like(time, power),
     }
     if drop:
@@ -149,3 +154,13 @@ def test_command_line_exit_codes(tmp_path, capsys):
     assert main(stage.measure, [str(tmp_path / "absent.txt")]) == 1
     assert main(stage.measure, [str(synthetic(tmp_path / "stage.txt"))]) == 0
     assert "ref_spread_mv = " in capsys.readouterr().out
+
+
+def test_edge_glitch_is_not_the_residue(tmp_path):
+    figures = stage.measure(synthetic(tmp_path / "stage.txt", edge_glitch=20e-3))
+    assert figures["residue_error_pct"] == pytest.approx(2.4e-3 / 1.6 * 100, rel=0.02)
+
+
+def test_reference_levels(figures):
+    assert figures["refp_error_mv"] == pytest.approx(2.4, rel=0.02)
+    assert figures["refn_error_mv"] == pytest.approx(1.1, rel=0.02)
