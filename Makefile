@@ -27,9 +27,11 @@ sequencer: build/wake_sequencer.spice
 test: venv
 	$(PYTHON) -m pytest -v tests
 
-# Whole stage at one corner
+# Whole stage at one corner, with its residue plot
 stage: all
 	signoff sim $(CONFIG) stage --corner $(CORNER) --out build/stage-$(CORNER)
+	PYTHONPATH=. $(PYTHON) scripts/plot_stage.py build/stage-$(CORNER)/spec/stage/$(CORNER)/stage.txt \
+	  build/stage-$(CORNER)/residue.png "fermdac residue, schematic, $(CORNER)"
 
 signoff: all
 	signoff run $(CONFIG)

@@ -15,3 +15,43 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 **REFP 4.4 mV high after that fix (tt).** Two 8/2 sinks against a 4/2 diode mirrored 2.17 times, not 2, so the replica did not carry exactly half of the follower's current. Every sink is now a separate 4/2 unit, ten for the drain and four for the replica, and the error fell to 2.4 mV.
 
 **Level-shift switch dropping 57 mV (tt).** A pfet_01v8 barely conducts at a gate drive of 1.17 V, since its threshold is near 1 V at long L. The switch is now a pfet_01v8_lvt, and so is every bias PMOS for the same reason.
+
+## MDAC core
+
+**Transmission gates that never conducted (tt).** The switch lines gave the pins in the order drain, source, gate. They were corrected to drain, gate, source, body in cap_array and cmfb_sc.
+
+**Outputs stuck low after enable (tt).** The CMFB sense capacitors woke holding the floating outputs' voltage against a control node at 0 V, so the common-mode loop aimed at the wrong level. Both plates are now parked at VSS in power-down.
+
+**Output common mode still converging 1.6 us after EN (tt).** The sense capacitors were refreshed only by charge sharing in PHI2, so they did not move while the core was held in PHI1. In PHI1E the outputs are now set to VCM and the control node to the bias gate, so the sense capacitors carry VCM minus the bias gate from the first cycle.
+
+**Gain reading of 1/beta in ota_loop (tt).** Probe-current excitation let the feedback network set the ratio. The bench injects a voltage instead.
+
+**Tail margin of 78 mV at ss_cold.** An 8/2 bias unit ran the tail too dense. The unit is now 16/2, with the tail at 320/2.
+
+**Top-plate switch RC of 3.9 ns at ss_cold.** The 2/4 gate was too weak for 1 pF. It is now 3/6, for 2.5 ns.
+
+**Feedback factor of 0.29 (tt).** Too much capacitance sat on the summing nodes. The input pair was cut to 20/0.6 and the select switches to 2/4.
+
+**Reference draw 1.34% apart across codes (tt).** The Cc selects opened after PHI2I, so the Cf switch and the next stage's input switch kicked the summing nodes, by an amount that follows the residue, while the Cc tops were still on them. The phase generator now holds the fall of PHI2I six gates behind the selects, and the testbench's next stage opens its input switch three buffers after PHI2, as a bottom-plate sampled stage does. The spread fell to 0.75%.
+
+**Lower CMFB gate capacitance made the common mode worse (tt).** Cutting the CMFB-controlled sinks to 5/0.5 to raise the sense-capacitor ratio moved the output common mode to 1.17 V, because the short device no longer matched the 2 um bias diode. The change was reverted. The output common mode sits 20 to 30 mV above VCM.
+
+## Comparators, phase generator and sequencer
+
+**Comparator wrong at 1 mV (tt).** The threshold moved one to one with the common-mode difference between the tap pair and the input pair, and an NMOS-only enable switch and clock kick pushed the tap common mode off. The ladder now has matched switches at both ends and larger tap capacitors.
+
+**Tap capacitors of 4 pF too slow (tt).** The taps were still 33 mV off at HOLD release. They were cut to 2 pF, which still gives no wrong decision at any corner.
+
+**No model for pfet_01v8_lvt at L = 0.15 or 0.25 um.** ngspice reported 'could not find a valid modelname'. The latch PMOS uses L = 0.35 um.
+
+**Late plus decision overlapping the minus select (tt).** The break-before-make margin was 43 ps when a late plus decision overtook an early minus one. A buf_1 in the plus path raised it to 123 ps.
+
+**Synthesis problems.** yosys `check -assert` reported undriven nets until the Liberty was read with `read_liberty -lib`. `read_slang` reorders the ports, so the netlist writer takes the port order as an option. abc picked `lpflow_isobufsrc_1`, which is now excluded. BIAS_EN = EN made two ports one net, so a buffer is inserted and the writer refuses ports that share a net.
+
+## Stage and testbenches
+
+**Stage residue 0.8% off against 2 Vin - m Vref (tt).** The residue was read at the mid-point of the PHI2 fall, where the next stage's switch couples the clock edge into the outputs by up to 7 mV. It is now read where the fall begins, half an edge earlier, and the error is 0.13%.
+
+**Testbench runs of 10 to 15 minutes for 2.5 us (tt).** A print step of 0.1 ns also capped the internal step, and reltol was 1e-5. The decks now print at 1 ns with reltol = 1e-4, vntol = 1 uV and Gear integration, and the stage's numerical floor of the reference spread, taken from the last five conversions of the dwell, stays near 0.02 mV, far below the 1 mV row.
+
+**Bisection stopped after one step (threshold bench).** Each reset and tran makes a new current plot, so loop vectors vanished. The loop state now lives in the const plot and each result crosses over as a shell variable.
