@@ -14,9 +14,11 @@ VVDDB vddb 0 {vdd}
 VPHI1 phi1_src 0 PULSE(0 {vdd} 0.5n 1n 1n 46n {period})
 VPHI2 phi2_src 0 PULSE(0 {vdd} 50.5n 1n 1n 296n {period})
 
-* one level a conversion, changed 20 ns into PHI2: three warm-up conversions, then two in each code region
+* one level a conversion, changed 20 ns into PHI2: three warm-up conversions, then two in each
+* code region, each at least 0.15 V from a nominal threshold, so that supply tracking and
+* comparator offset with mismatch leave its code alone
 .param w0=0.25 w1=-0.15 w2=-0.25
-.param v1=0.25 v2=0.75 v3=-0.15 v4=0.15 v5=-0.75 v6=-0.25
+.param v1=0.4 v2=0.75 v3=-0.05 v4=0.05 v5=-0.75 v6=-0.4
 VINP inp_src 0 PWL(0 {0.9+w0/2}
 + {0*period+71n} {0.9+w0/2} {0*period+72n} {0.9+w1/2}
 + {1*period+71n} {0.9+w1/2} {1*period+72n} {0.9+w2/2}
