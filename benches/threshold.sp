@@ -21,7 +21,7 @@ VINN inn_src 0 {0.9-vin/2}
 .control
 save inp inn outp outn d1 d0 refp refn
 
-* bisect the trip point of each comparator, 14 steps from a 100 mV window
+* bisect the trip point of each comparator, 16 steps from a 200 mV window
 * Loop state lives in the const plot, and each result crosses over as a shell variable,
 * because every reset and tran makes a new current plot.
 setplot const
@@ -29,12 +29,13 @@ let trip = vector(2)
 let centre = vector(2)
 let centre[0] = 0.2
 let centre[1] = -0.2
+let lost = 0
 let side = 0
 while side < 2
-  let low = centre[side] - 0.05
-  let high = centre[side] + 0.05
+  let low = centre[side] - 0.1
+  let high = centre[side] + 0.1
   let step = 0
-  while step < 14
+  while step < 16
     let middle = (low + high)/2
     alterparam vin = $&middle
     reset
@@ -59,6 +60,9 @@ while side < 2
     let step = step + 1
   end
   let trip[side] = (low + high)/2
+  if abs(trip[side] - centre[side]) > 0.099
+    let lost = lost + 1
+  end
   let side = side + 1
 end
 
@@ -100,6 +104,10 @@ while side < 2
     let index = index + 1
   end
   let side = side + 1
+end
+* A trip point at the edge of the window was never found, so the cases around it test nothing
+if lost > 0
+  let worst = 100
 end
 let trip_high = trip[0]*1e3
 let trip_low = trip[1]*1e3
