@@ -55,3 +55,9 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 **Testbench runs of 10 to 15 minutes for 2.5 us (tt).** A print step of 0.1 ns also capped the internal step, and reltol was 1e-5. The decks now print at 1 ns with reltol = 1e-4, vntol = 1 uV and Gear integration, and the stage's numerical floor of the reference spread, taken from the last five conversions of the dwell, stays near 0.02 mV, far below the 1 mV row.
 
 **Bisection stopped after one step (threshold bench).** Each reset and tran makes a new current plot, so loop vectors vanished. The loop state now lives in the const plot and each result crosses over as a shell variable.
+
+## Open
+
+**Reference draw spread of 1.11% at ff_hot (0.94% at tt).** With the mdac inputs moved 0.15 V clear of the thresholds, the draw spread across codes rose from 0.75% to 0.94% at tt and reached 1.11% at ff_hot, against the 1% row. Splitting the sampling window shows two parts. About 0.6 fC of the 0.21 pC draw is returned at the PHI1 fall and follows the decision being made then. About 1.5 fC is drawn in the first 2 ns of PHI1 and follows the previous residue, which leaves the Cc halves 2.3 to 5.1 mV apart at the start of PHI1. The row stays on the pending list until the cause of each part is fixed.
+
+**Comparator trip points move with the supply.** The taps sit at VDD/2 while the input common mode stays at 0.9 V, and the four-input latch turns that common-mode difference into a threshold shift. The trip points are at +-196 mV at tt, +-125 mV at ss_cold and +-255 mV at ff_hot, without mismatch. This is inside the 0.2 V redundancy of the 1.5-bit code, but it uses most of it once comparator offset is added.
