@@ -5,9 +5,7 @@ The plan of the stage was reviewed before design by reading and hand calculation
 concrete cases worked through at the worst corner. A second review of the plan added case 10.
 Each row below gives the failing case as found, its severity, the fix that the design carries,
 and the bench that covers it. The result column quotes schematic simulations of this first cut:
-the block benches at tt, ss_cold and ff_hot from ``signoff sim``, and the whole configuration
-from ``signoff run signoff/fermdac.toml``. A case whose result says "tt only" has not yet been
-simulated at the other corners.
+one ``signoff run signoff/fermdac.toml`` of every bench at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +27,9 @@ simulated at the other corners.
        decision that never comes leaves Cc off and reports m = 0. D1 D0 registered at the fall
        of PHI2.
      - threshold, phase_gen
-     - threshold at tt: worst residue error 0.027% of full scale over 0.01 to 5 mV either side
-       of both trip points. phase_gen at tt, ss_cold and ff_hot: no overlap, no select before
-       its valid flag, no code error.
+     - threshold: worst residue error 0.027%, 0.042% and 0.035% of full scale at tt, ss_cold
+       and ff_hot over 0.01 to 5 mV either side of both trip points. phase_gen at all three
+       corners: no overlap, no select before its valid flag, no code error.
    * - 2
      - With the Cc tops at VCM for m = 0, the feedback factor is 0.45, the phase margin about
        42 degrees and every m = 0 conversion rings.
@@ -39,8 +37,8 @@ simulated at the other corners.
      - Cc split into halves. For m = 0 one half goes straight and one crossed, so every code
        puts two halves on each summing node and the feedback factor is one third.
      - ota_loop, settling
-     - ota_loop: feedback factor 0.302 and phase margin 84.8 degrees at tt. settling at tt:
-       m = 0 step error 0.0002%.
+     - ota_loop: feedback factor 0.302, 0.306 and 0.298 and phase margin 84.8, 88.4 and 83.6
+       degrees at tt, ss_cold and ff_hot. settling at tt: m = 0 step error 0.0002%.
    * - 3
      - On a ramp every residue has only 2 Vin - m Vref as its reference, which carries the
        allowed static error, so a correct READY fails 0.1%.
@@ -49,8 +47,8 @@ simulated at the other corners.
        each residue after READY with the last one of the dwell. The dwell also gives the
        numerical floor of the reference spread.
      - stage, tests/test_measure_stage.py
-     - stage at tt: ready_error_pct 0.06%. The measurement tests pass, including a missing
-       READY edge, which must fail.
+     - stage: ready_error_pct 0.060%, 0.006% and 0.005% at tt, ss_cold and ff_hot. The
+       measurement tests pass, including a missing READY edge, which must fail.
    * - 4
      - nfet_01v8 transmission gates do not conduct near 0.9 V at ss_cold, so 40% of the
        reference charge never arrives.
@@ -58,7 +56,8 @@ simulated at the other corners.
      - Every switch is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um,
        sized for an RC of at most 3 ns from 0.4 to 1.4 V.
      - switches, mdac
-     - switches: worst RC 1.27 ns at tt and 2.51 ns at ss_cold.
+     - switches: worst RC 1.27, 2.51 and 0.98 ns at tt, ss_cold and ff_hot. mdac at ss_cold:
+       0.244 pC drawn from REFP a phase, the full Cc (REFP - VCM) at high-corner capacitance.
    * - 5
      - At ss_cold the pfet_01v8 REFP follower and the OTA PMOS cascode bias have no headroom,
        and REFP rises to about 1.4 V.
@@ -77,8 +76,8 @@ simulated at the other corners.
      - Long-channel sources and sinks (2 um), cascodes at 0.5 um, and a gain row of 62 dB at
        each output level in the project's configuration.
      - ota_loop, mdac
-     - ota_loop at 1.3 V: 65.9 dB at tt, 64.3 dB at ss_cold, 65.9 dB at ff_hot. mdac at tt:
-       gain error 0.108% with no mismatch.
+     - ota_loop at 1.3 V: 65.9 dB at tt, 64.3 dB at ss_cold, 65.9 dB at ff_hot. mdac with
+       10 mismatch samples: worst gain error 0.131%, 0.133% and 0.149%.
    * - 7
      - At exactly 55 degrees the loop rings and settling to 0.2% takes about 47 ns at the slow
        bandwidth.
@@ -97,7 +96,7 @@ simulated at the other corners.
        11 (REFN).
      - ref_loop, stage
      - ref_loop phase margins: 64.3 and 68.6 degrees at tt, 77.8 and 65.8 at ss_cold, 64.2 and
-       66.8 at ff_hot. stage at tt: reference spread across codes 0.005 mV.
+       66.8 at ff_hot. stage: reference spread across codes 0.002, 0.045 and 0.001 mV.
    * - 9
      - An nfet_01v8 input pair leaves the tail in triode at ss_cold.
      - medium
@@ -114,5 +113,5 @@ simulated at the other corners.
        stage bench reports REFP and REFN against their set levels, with a 5 mV row at every
        corner.
      - ref_loop, stage
-     - ref_loop: REFP 2.4 mV and REFN 1.1 mV from their set levels at tt, at most 4.0 mV at
-       ss_cold.
+     - stage: REFP at most 2.8, 4.3 and 2.6 mV and REFN at most 1.3, 3.7 and 1.8 mV from
+       their set levels at tt, ss_cold and ff_hot.

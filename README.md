@@ -31,18 +31,18 @@ Every figure below comes from a schematic simulation (no layout is extracted yet
 | Power-down supply current, uA | powerdown | | | 5.57 | 10 (ff_hot) |
 | Settling error at the end of PHI2, % of full scale | settling | 0.014 | 0.024 | 0.007 | 0.1 |
 | Time to 0.05% of a full-scale step, ns | settling | 22.7 | 28.8 | 17.7 | |
-| Static gain error, worst of 10 mismatch samples, % | mdac | 0.132 | 0.133 | | 0.3 |
-| Reference draw spread across codes, % | mdac | 0.75 | 0.76 | 0.92 | 1 |
+| Static gain error, worst of 10 mismatch samples, % | mdac | 0.131 | 0.133 | 0.149 | 0.3 |
+| Reference draw spread across codes, % | mdac | 0.94 | 0.76 | **1.11** | 1 |
 | OTA loop phase margin at a feedback factor of 0.30, degrees | ota_loop | 84.8 | 88.4 | 83.6 | 55 |
 | CMFB loop phase margin, degrees | ota_loop | 96.2 | 95.2 | 96.8 | 45 |
 | OTA DC gain at a 1.3 V output, dB (project row) | ota_loop | 65.9 | 64.3 | 65.9 | 62 |
 | REFP follower phase margin, degrees | ref_loop | 64.3 | 77.8 | 64.2 | 45 |
 | REFN follower phase margin, degrees | ref_loop | 68.6 | 65.8 | 66.8 | 45 |
 | Bias start-up, us | bias_start | 0.170 | 0.190 | 0.162 | 0.5 |
-| Comparator trip points, mV | threshold | +-196 | +-150 | +-255 | |
-| Residue error at 0.01 to 5 mV from each trip point, % (project row) | threshold | 0.027 | 0.038 | 0.035 | 0.5 |
+| Comparator trip points, mV | threshold | +-196 | +-125 | +-255 | |
+| Residue error at 0.01 to 5 mV from each trip point, % (project row) | threshold | 0.027 | 0.042 | 0.035 | 0.5 |
 
-The tt, ss_cold and ff_hot columns come from one `signoff run signoff/fermdac.toml`, except the mdac gain and draw figures at ss_cold and the threshold figures at ff_hot, which come from `signoff sim` runs of those benches after their inputs were moved clear of the comparator thresholds. The mdac gain error at ff_hot has not been simulated with those inputs yet. The ss_cold corner is ss transistors with high resistance and capacitance at 1.71 V and -40 C, and ff_hot is ff with low resistance and capacitance at 1.89 V and 85 C.
+Every column comes from one `signoff run signoff/fermdac.toml` of this revision. The reference draw at ff_hot misses its row and stands in `signoff/pending`, with the comparator trip-point shift described in `doc/failures.md`. The ss_cold corner is ss transistors with high resistance and capacitance at 1.71 V and -40 C, and ff_hot is ff with low resistance and capacitance at 1.89 V and 85 C.
 
 The residue of the tt stage run is plotted in `doc/stage_residue_tt.png`, made by `scripts/plot_stage.py` from that run's record.
 
