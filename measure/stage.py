@@ -83,6 +83,8 @@ def measure(path):
     if ramp.sum() < 3:
         raise RecordError(f"only {ramp.sum()} conversions in the ramp")
     seen = {codes[index] for index in np.nonzero(ramp)[0]}
+    if not {-1, 0, 1} <= seen:
+        raise RecordError(f"the ramp gave the codes {sorted(code for code in seen if code is not None)}, not all of -1, 0 and +1")
     errors = []
     for index in np.nonzero(ramp)[0]:
         if codes[index] is None:

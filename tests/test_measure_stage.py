@@ -24,7 +24,7 @@ def edge(time, when):
 
 
 def synthetic(path, *, first_error=0.8e-3, ramp_error=(12, 2.4e-3), spread=(0.3e-3, 0.6e-3), power=2.5e-3, drop=None,
-              edge_glitch=0.0):
+              edge_glitch=0.0, ramp_step=0.05):
     """Write a record of an ideal stage with known errors: the first residue after READY is off by first_error,
     the residue of ramp conversion ramp_error[0] by ramp_error[1], and REFP - REFN moves by spread[0] at the
     end of PHI1 for m = +1 and by spread[1] at the end of PHI2 for m = -1."""
@@ -34,7 +34,7 @@ def synthetic(path, *, first_error=0.8e-3, ramp_error=(12, 2.4e-3), spread=(0.3e
     # Hold the input from 10 ns into each period, well clear of every sampling instant
     conversion = np.floor((time - 10e-9) / PERIOD + 1e-9).astype(int)
     ramp_index = conversion - 25
-    vin_held = np.where(ramp_index < 0, 0.6, -0.75 + 0.05 * np.maximum(ramp_index, 0))
+    vin_held = np.where(ramp_index < 0, 0.6, -0.75 + ramp_step * np.maximum(ramp_index, 0))
     vin = vin_held
     m = np.where(vin_held > 0.2, 1, np.where(vin_held < -0.2, -1, 0))
     in_phi2 = np.mod(time, PERIOD) > 49e-9
@@ -49,7 +49,7 @@ def synthetic(path, *, first_error=0.8e-3, ramp_error=(12, 2.4e-3), spread=(0.3e
     out += np.where((phase > 97.6e-9) & (phase < 98.6e-9), edge_glitch, 0)
     # Register the code at the fall of PHI2
     latest = np.floor((time - 98e-9) / PERIOD).astype(int) - 25
-    latest_vin = np.where(latest < 0, 0.6, -0.75 + 0.05 * np.maximum(latest, 0))
+    latest_vin = np.where(latest < 0, 0.6, -0.75 + ramp_step * np.maximum(latest, 0))
     registered = np.where(latest_vin > 0.2, 1, np.where(latest_vin < -0.2, -1, 0))
     d1 = VDD * (registered == 1)
     d0 = VDD * (registered == 0)
@@ -164,3 +164,8 @@ def test_edge_glitch_is_not_the_residue(tmp_path):
 def test_reference_levels(figures):
     assert figures["refp_error_mv"] == pytest.approx(2.4, rel=0.02)
     assert figures["refn_error_mv"] == pytest.approx(1.1, rel=0.02)
+
+
+def test_ramp_missing_a_code_fails(tmp_path):
+    with pytest.raises(RecordError, match="not all of"):
+        stage.measure(synthetic(tmp_path / "stage.txt", ramp_step=0.01))
