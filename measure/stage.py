@@ -35,12 +35,37 @@ def code(d1, d0):
     return CODES.get((int(d1), int(d0)), None)
 
 
-def measure(path):
-    data = read(path, COLUMNS)
-    time = data["time"]
+def logic_level(data):
+    """The logic high of the record, taken from PHI1."""
     logic_high = float(np.max(data["phi1"]))
     if logic_high < 1.0:
         raise RecordError("PHI1 never reaches a logic high")
+    return logic_high
+
+
+def ramp_begins(data):
+    """The time at which the ramp marker rises."""
+    rises = crossings(data["time"], data["mark"], 0.5, rising=True)
+    if not len(rises):
+        raise RecordError("the ramp marker never rises")
+    return rises[0]
+
+
+def sampled(data, logic_high):
+    """Every complete conversion: sampling and residue instants, input and residue."""
+    time = data["time"]
+    pairs = conversions(time, data["phi1"], data["phi2"], logic_high)
+    pairs = pairs[pairs[:, 1] + 10e-9 < time[-1]]
+    sample, hold = pairs[:, 0], pairs[:, 1]
+    vin = at(time, data["inp"] - data["inn"], sample)
+    residue = at(time, data["outp"] - data["outn"], hold)
+    return sample, hold, vin, residue
+
+
+def measure(path):
+    data = read(path, COLUMNS)
+    time = data["time"]
+    logic_high = logic_level(data)
 
     # Find enable and ready
     en_rises = crossings(time, data["en"], logic_high / 2, rising=True)
@@ -51,19 +76,12 @@ def measure(path):
     if not len(ready_after):
         raise RecordError("READY never rises after EN")
     enable, ready = en_rises[0], ready_after[0]
-    ramp_start = crossings(time, data["mark"], 0.5, rising=True)
-    if not len(ramp_start):
-        raise RecordError("the ramp marker never rises")
-    ramp_start = ramp_start[0]
+    ramp_start = ramp_begins(data)
 
     # Sample every conversion
-    pairs = conversions(time, data["phi1"], data["phi2"], logic_high)
-    pairs = pairs[pairs[:, 1] + 10e-9 < time[-1]]
-    sample, hold = pairs[:, 0], pairs[:, 1]
-    vin = at(time, data["inp"] - data["inn"], sample)
+    sample, hold, vin, residue = sampled(data, logic_high)
     vref_sampled = at(time, data["refp"] - data["refn"], sample)
     vref_amplified = at(time, data["refp"] - data["refn"], hold)
-    residue = at(time, data["outp"] - data["outn"], hold)
     d1 = at(time, data["d1"], hold + 10e-9) > logic_high / 2
     d0 = at(time, data["d0"], hold + 10e-9) > logic_high / 2
     codes = [code(*pair) for pair in zip(d1, d0)]

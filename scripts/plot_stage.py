@@ -9,20 +9,15 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from measure import stage
-from measure.record import RecordError, at, read
+from measure.record import RecordError, read
 
 
 def main(record, picture, title):
     print(f"reading {record}")
     data = read(record, stage.COLUMNS)
-    time = data["time"]
-    logic_high = float(np.max(data["phi1"]))
-    pairs = stage.conversions(time, data["phi1"], data["phi2"], logic_high)
-    pairs = pairs[pairs[:, 1] + 10e-9 < time[-1]]
-    ramp_start = stage.crossings(time, data["mark"], 0.5, rising=True)[0]
-    pairs = pairs[pairs[:, 0] > ramp_start + 1e-9]
-    vin = at(time, data["inp"] - data["inn"], pairs[:, 0])
-    residue = at(time, data["outp"] - data["outn"], pairs[:, 1])
+    sample, _, vin, residue = stage.sampled(data, stage.logic_level(data))
+    ramp = sample > stage.ramp_begins(data) + 1e-9
+    vin, residue = vin[ramp], residue[ramp]
 
     # Draw the transfer and the ideal lines
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
