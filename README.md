@@ -84,7 +84,7 @@ The residue is OUTP - OUTN = 2 (INP - INN) - m (REFP - REFN). Block ports are li
 
 ## Costs and changes from the published method
 
-Cc lowers the feedback factor from one half to one third, so the OTA needs 1.5 times the bandwidth and a higher loop gain for the same settling and gain error. With parasitics the factor is 0.30 at tt.
+Cc lowers the feedback factor from one half to one third, so the OTA needs 1.5 times the bandwidth and a higher loop gain for the same settling and gain error. With parasitics the factor is 0.302 at tt (ota_loop bench, schematic, in the same sign-off run).
 
 Cc is split into two halves a side. For m = 0 one half goes straight and one crossed, so the injected charge is zero while every code loads the summing nodes alike. In the published method Cc is reset for m = 0, which would leave that code at a feedback factor of one half.
 

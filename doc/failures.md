@@ -54,6 +54,10 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 
 **Testbench runs of 10 to 15 minutes for 2.5 us (tt).** A print step of 0.1 ns also capped the internal step, and reltol was 1e-5. The decks now print at 1 ns with reltol = 1e-4, vntol = 1 uV and Gear integration, and the stage's numerical floor of the reference spread, taken from the last five conversions of the dwell, stays near 0.02 mV, far below the 1 mV row.
 
+**Gain error of 266% at ss_cold and 80% at ff_hot with mismatch (mdac bench).** The gain pairs sat 0.05 V from the nominal thresholds, and the shifted trip points plus comparator offset put the two inputs of a pair in different codes. The inputs now sit at least 0.15 V from a nominal threshold, and the worst of 10 samples is 0.149%.
+
+**Trip points pinned to the search window (threshold bench).** At ss_cold and ff_hot the bisection ended at exactly +-150 and +-250 mV, the edges of its 100 mV window, so the cases around them tested nothing. The window is now 200 mV wide with 16 steps, and the bench reports a 100% residue error when a trip point still lands on an edge.
+
 **Bisection stopped after one step (threshold bench).** Each reset and tran makes a new current plot, so loop vectors vanished. The loop state now lives in the const plot and each result crosses over as a shell variable.
 
 ## Open
