@@ -62,7 +62,7 @@ XTN2P MID PHI2B PLATEN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.
 
 .control
 save REFP REFN REFP_SET REFN_SET GATEP SHIFTP GATEN SHIFTN VDD i(Vprobep) i(Vproben) i(Vsupply) i(Vrefp_set) i(Vrefn_set)
-foreach dev xrefp.xfol1.msky130_fd_pr__pfet_01v8_lvt xrefp.xfol40.msky130_fd_pr__pfet_01v8_lvt xrefp.xfeed.msky130_fd_pr__pfet_01v8_lvt xrefp.xrep.msky130_fd_pr__pfet_01v8_lvt xrefp.xshia.msky130_fd_pr__pfet_01v8_lvt xrefp.xsk50.msky130_fd_pr__nfet_01v8 xrefp.xrsk.msky130_fd_pr__nfet_01v8 xrefp.xldc.msky130_fd_pr__nfet_01v8_lvt xrefn.xfol1.msky130_fd_pr__nfet_01v8_lvt xrefn.xfol20.msky130_fd_pr__nfet_01v8_lvt xrefn.xfeed.msky130_fd_pr__nfet_01v8_lvt xrefn.xrep.msky130_fd_pr__nfet_01v8_lvt xrefn.xshi.msky130_fd_pr__nfet_01v8 xrefn.xsr1.msky130_fd_pr__pfet_01v8_lvt xrefn.xrsr.msky130_fd_pr__pfet_01v8_lvt xrefn.xldc.msky130_fd_pr__pfet_01v8_lvt
+foreach dev xrefp.xfol.msky130_fd_pr__pfet_01v8_lvt xrefp.xfeed.msky130_fd_pr__pfet_01v8_lvt xrefp.xrep.msky130_fd_pr__pfet_01v8_lvt xrefp.xshia.msky130_fd_pr__pfet_01v8_lvt xrefp.xsk.msky130_fd_pr__nfet_01v8 xrefp.xrsk.msky130_fd_pr__nfet_01v8 xrefp.xldc.msky130_fd_pr__nfet_01v8_lvt xrefn.xfol.msky130_fd_pr__nfet_01v8_lvt xrefn.xfeed.msky130_fd_pr__nfet_01v8_lvt xrefn.xrep.msky130_fd_pr__nfet_01v8_lvt xrefn.xshi.msky130_fd_pr__nfet_01v8 xrefn.xsr.msky130_fd_pr__pfet_01v8_lvt xrefn.xrsr.msky130_fd_pr__pfet_01v8_lvt xrefn.xldc.msky130_fd_pr__pfet_01v8_lvt
   save @m.{$dev}[vds] @m.{$dev}[vdsat]
 end
 echo "running operating point"
@@ -74,7 +74,7 @@ let refn_gate_v = v(GATEN)
 
 * saturation margins of the follower devices
 let marg = 10
-foreach dev xrefp.xfol1.msky130_fd_pr__pfet_01v8_lvt xrefp.xfol40.msky130_fd_pr__pfet_01v8_lvt xrefp.xfeed.msky130_fd_pr__pfet_01v8_lvt xrefp.xrep.msky130_fd_pr__pfet_01v8_lvt xrefp.xshia.msky130_fd_pr__pfet_01v8_lvt xrefp.xsk50.msky130_fd_pr__nfet_01v8 xrefp.xrsk.msky130_fd_pr__nfet_01v8 xrefp.xldc.msky130_fd_pr__nfet_01v8_lvt xrefn.xfol1.msky130_fd_pr__nfet_01v8_lvt xrefn.xfol20.msky130_fd_pr__nfet_01v8_lvt xrefn.xfeed.msky130_fd_pr__nfet_01v8_lvt xrefn.xrep.msky130_fd_pr__nfet_01v8_lvt xrefn.xshi.msky130_fd_pr__nfet_01v8 xrefn.xsr1.msky130_fd_pr__pfet_01v8_lvt xrefn.xrsr.msky130_fd_pr__pfet_01v8_lvt xrefn.xldc.msky130_fd_pr__pfet_01v8_lvt
+foreach dev xrefp.xfol.msky130_fd_pr__pfet_01v8_lvt xrefp.xfeed.msky130_fd_pr__pfet_01v8_lvt xrefp.xrep.msky130_fd_pr__pfet_01v8_lvt xrefp.xshia.msky130_fd_pr__pfet_01v8_lvt xrefp.xsk.msky130_fd_pr__nfet_01v8 xrefp.xrsk.msky130_fd_pr__nfet_01v8 xrefp.xldc.msky130_fd_pr__nfet_01v8_lvt xrefn.xfol.msky130_fd_pr__nfet_01v8_lvt xrefn.xfeed.msky130_fd_pr__nfet_01v8_lvt xrefn.xrep.msky130_fd_pr__nfet_01v8_lvt xrefn.xshi.msky130_fd_pr__nfet_01v8 xrefn.xsr.msky130_fd_pr__pfet_01v8_lvt xrefn.xrsr.msky130_fd_pr__pfet_01v8_lvt xrefn.xldc.msky130_fd_pr__pfet_01v8_lvt
   let vds = abs(@m.{$dev}[vds])
   let vdsat = abs(@m.{$dev}[vdsat])
   let m = vds - vdsat

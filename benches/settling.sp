@@ -26,13 +26,14 @@ VINN inn_src 0 PWL(0 {0.9-v0/2}
 + {2*period+71n} {0.9-v2/2} {2*period+72n} {0.9-v3/2}
 + {3*period+71n} {0.9-v3/2} {3*period+72n} {0.9-v4/2})
 
+* The step may grow to 5 ns between clock edges, where the 1 ns print step held it.
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 
 .control
 save outp outn
 
 * residues at the end of a 47 ns PHI2
-tran 1n 0.5u
+tran 1n 0.5u 0 5n
 let vout_d = v(outp) - v(outn)
 let fast = vector(5)
 let k = 1
@@ -46,7 +47,7 @@ end
 * settled residues after a 197 ns PHI2
 alterparam period=250n
 reset
-tran 1n 1.25u
+tran 1n 1.25u 0 5n
 let vout_d = v(outp) - v(outn)
 let slow = vector(5)
 let k = 1

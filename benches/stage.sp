@@ -5,10 +5,11 @@ fermdac stage: wake-up, dwell and ramp
 
 .param vdd=1.8
 
-* READY rises at 1.30 us: ten conversions of dwell after it, then a ramp of 24
+* READY rises at 1.30 us: ten conversions of dwell after it, then a ramp of 16, about 100 mV
+* apart, three or more in each code
 .param t_enable=130n
 .param t_ramp=2.305u
-.param ramp_span=2.4u
+.param ramp_span=1.6u
 .param vin_dwell=0.6
 .param vin_low=-0.78
 .param vin_high=0.78
@@ -58,7 +59,7 @@ Xready_load ready 0 0 vddb vddb ready_y sky130_fd_sc_hd__inv_1
 
 .control
 save phi1 phi2 en ready mark inp inn outp outn refp refn d1 d0 vdd refp_src refn_src vvdd#branch vrefp#branch vrefn#branch
-tran 1n 4.75u 0 5n
+tran 1n 3.95u 0 5n
 let power = -v(vdd)*i(vvdd) - v(refp_src)*i(vrefp) - v(refn_src)*i(vrefn)
 let refp_pin = -i(vrefp)
 let refn_pin = i(vrefn)

@@ -20,7 +20,9 @@ VINN inn_src 0 {0.9-vin/2}
 .control
 save inp inn outp outn d1 d0 refp refn xdut.dh xdut.dl
 
-* bisect the trip point of each comparator, 16 steps from a 200 mV window
+* bisect the trip point of each comparator, 14 steps from a 100 mV window, to 6 uV, within the
+* 10 uV of the nearest case. The window is the 50 mV either side that the trip_points row allows;
+* a trip point outside it is reported as a 100% residue error.
 * Loop state lives in the const plot, and each result crosses over as a shell variable,
 * because every reset and tran makes a new current plot. Each step stops once the
 * comparators have fired and reads their outputs, which D1 D0 take over at the fall of PHI2.
@@ -32,10 +34,10 @@ let centre[1] = -0.2
 let lost = 0
 let side = 0
 while side < 2
-  let low = centre[side] - 0.1
-  let high = centre[side] + 0.1
+  let low = centre[side] - 0.05
+  let high = centre[side] + 0.05
   let step = 0
-  while step < 16
+  while step < 14
     let middle = (low + high)/2
     alterparam vin = $&middle
     reset
@@ -60,7 +62,7 @@ while side < 2
     let step = step + 1
   end
   let trip[side] = (low + high)/2
-  if abs(trip[side] - centre[side]) > 0.099
+  if abs(trip[side] - centre[side]) > 0.0499
     let lost = lost + 1
   end
   let side = side + 1

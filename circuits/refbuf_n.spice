@@ -17,20 +17,11 @@ XBIN IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd
 XBREF PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XSHI SHIFT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 
-* The pmos mirror is built of 1.6/2 lvt units of 1 uA, drawn one by one, because the kit's corner
-* models shift a device by its whole width: a finger of a wider device misses the replica by
-* 3 to 10% at ss and ff.
+* The pmos mirror is built of 1.6/2 lvt units of 1 uA, each array one unit repeated
+* with m, because the kit's corner models shift a device by its whole width: a finger of a wider
+* device (nf) misses the replica by 3 to 10% at ss and ff, while m repeats the unit itself.
 * pmos mirror input, ten units: Vsg 0.7 V, Vdsat 0.22 V at 10 uA
-XBPD1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XBPD2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XBPD3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XBPD4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XBPD5 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XBPD6 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XBPD7 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XBPD8 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XBPD9 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XBPD10 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XBPD PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=10
 
 * level shift, 0.43 V from 10 uA through 40 kohm
 * Bypass the shift resistor with 1 pF so that the loop sees no extra pole at GATE.
@@ -47,81 +38,14 @@ XFEED REFN GATE FEED VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1
 XFOOT FEED EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 
 * follower, twenty 1/0.5 lvt units on the substrate: 30 uA at Vgs 0.63 V with 0.5 V back bias
-XFOL1 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL2 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL3 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL4 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL5 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL6 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL7 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL8 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL9 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL10 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL11 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL12 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL13 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL14 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL15 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL16 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL17 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL18 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL19 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XFOL20 DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XFOL DRAIN VG REFN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
 
 * drain source, thirty units: 30 uA
-XSR1 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR2 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR3 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR4 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR5 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR6 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR7 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR8 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR9 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR10 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR11 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR12 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR13 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR14 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR15 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR16 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR17 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR18 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR19 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR20 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR21 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR22 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR23 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR24 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR25 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR26 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR27 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR28 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR29 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
-XSR30 DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+XSR DRAIN PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=30
 
 * drain load, 17 kohm from twenty 1/1 lvt diodes: about 27 kohm and 8.5 uA, loop gain near 11
 XRLD LOAD DRAIN VSS sky130_fd_pr__res_high_po w=0.69 l=35
-XLD1 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD2 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD3 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD4 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD5 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD6 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD7 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD8 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD9 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD10 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD11 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD12 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD13 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD14 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD15 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD16 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD17 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD18 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD19 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XLD20 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XLD LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
 
 * replica, one follower unit: a twentieth of the follower at its current density
 XREP VG VG REFN_SET VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1

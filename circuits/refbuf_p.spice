@@ -11,15 +11,11 @@ XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 p
 * bias input, 4/2: 10 uA at Vgs 0.76 V, Vdsat 0.19 V
 XBIN IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
-* The mirror outputs are all 0.8/2 units of 2 uA, drawn one by one, because the kit's corner
-* models shift a device by its whole width: a finger of a wider device misses the replica by
-* 3 to 10% at ss and ff.
+* The mirror outputs are all 0.8/2 units of 2 uA, each array one unit repeated
+* with m, because the kit's corner models shift a device by its whole width: a finger of a wider
+* device (nf) misses the replica by 3 to 10% at ss and ff, while m repeats the unit itself.
 * level-shift reference, five units
-XBREF1 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XBREF2 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XBREF3 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XBREF4 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XBREF5 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
+XBREF PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=5
 
 * pmos mirror for the level shift, 16/2 lvt: Vsg 0.7 V, Vdsat 0.22 V at 10 uA
 XBPD PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
@@ -43,141 +39,14 @@ XFEED REFP GATE FEED VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=1 ad=9.28 as=
 XHEAD FEED ENB VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=1 ad=29 as=29 pd=200.58 ps=200.58 m=1
 
 * follower, forty 1.5/1 lvt units in their own well: 100 uA at Vsg 0.69 V, gm 0.83 mS
-XFOL1 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL2 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL3 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL4 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL5 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL6 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL7 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL8 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL9 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL10 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL11 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL12 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL13 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL14 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL15 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL16 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL17 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL18 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL19 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL20 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL21 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL22 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL23 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL24 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL25 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL26 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL27 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL28 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL29 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL30 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL31 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL32 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL33 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL34 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL35 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL36 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL37 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL38 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL39 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XFOL40 DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
+XFOL DRAIN VG REFP REFP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=40
 
 * drain sink, fifty units: 100 uA
-XSK1 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK2 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK3 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK4 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK5 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK6 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK7 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK8 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK9 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK10 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK11 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK12 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK13 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK14 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK15 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK16 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK17 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK18 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK19 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK20 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK21 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK22 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK23 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK24 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK25 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK26 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK27 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK28 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK29 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK30 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK31 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK32 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK33 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK34 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK35 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK36 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK37 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK38 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK39 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK40 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK41 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK42 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK43 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK44 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK45 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK46 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK47 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK48 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK49 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
-XSK50 DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=1
+XSK DRAIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=50
 
 * drain load, 8.5 kohm into forty 0.5/2 lvt diodes: about 12 kohm and 19 uA, loop gain near 8
 XRLD DRAIN LOAD VSS sky130_fd_pr__res_high_po w=0.69 l=17
-XLD1 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD2 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD3 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD4 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD5 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD6 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD7 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD8 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD9 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD10 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD11 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD12 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD13 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD14 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD15 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD16 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD17 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD18 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD19 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD20 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD21 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD22 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD23 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD24 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD25 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD26 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD27 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD28 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD29 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD30 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD31 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD32 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD33 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD34 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD35 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD36 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD37 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD38 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD39 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XLD40 LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XLD LOAD LOAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40
 
 * replica, one follower unit: a fortieth of the follower at its current density
 XREP RD VG REFP_SET REFP_SET sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1

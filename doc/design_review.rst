@@ -200,8 +200,8 @@ Review of the first cut
        REFN_SET, and the level rows compared REFP and REFN with the pins.
      - high
      - Replicas of one fortieth (REFP) and one twentieth (REFN) of the follower at the same
-       current density, every unit its own instance. The level rows compare with the bench
-       sources.
+       current density, each unit array one instance of the unit with m. The level rows
+       compare with the bench sources.
      - stage (rows refp_set_current, refn_set_current, refp_level, refn_level)
      - REFP_SET carries 7.1, 5.7 and 9.1 uA with the ladder, REFN_SET 6.3, 5.1 and 7.8 uA. REFP
        is 0.7 to 4.1 mV and REFN 1.6 to 4.0 mV from its source.

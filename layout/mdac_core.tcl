@@ -427,7 +427,7 @@ band B2 side {PHI1R|PHI1R PHI1RB|- PHI2|PHI2 PHI2B|PHI2B ENB|ENB
     INP|INN BSP|BSN BFP|BFN OUTP|OUTN VSS|VSS VDD|VDD}
 band C0 full {PHI1D PHI1DB PHI2 PHI2B PHI1R BFP|BFN VSS~1 BAP BBP BAN BBN VSS~2 OUTP OUTN
     VSS~3 TBP VSS TAP VCM TAN VDD TBN VSS~4 SUMP|FP|SUMN TAIL FN}
-band C1 full {SUMP PHI1E SUMN PHI1EB SA SAB XA XAB SB SBB XB XBB PS PSB ENB TAIL
+band C1 full {VSS~5 SUMP VSS~6 SUMN VSS~7 PHI1E PHI1EB SA SAB XA XAB SB SBB XB XBB PS PSB ENB TAIL
     VSS SP SN OTAP|OTAN IBIAS VBP|VPC VNC}
 band CN full {VSS CMCTRL IBIAS EN VNC ENB VDD FP FN OTAP|OTAN VBP|VPC}
 band CP full {VBP VPC EN VDD}
@@ -506,6 +506,12 @@ foreach {shield reference} {B1,VSS~1,L B1,REFP,L B1,VSS~1,R B1,REFN,R} {
     lassign $track_span($reference) lo hi
     stretch $shield $lo
     stretch $shield $hi
+}
+# Run the summing-node tracks above the top-plate switches over the same span, each fenced by
+# VSS, so that both cross the same gate stubs and neither runs beside a clock track
+foreach key {C1,SUMP,F C1,SUMN,F} {
+    stretch $key -20.73
+    stretch $key 20.73
 }
 draw_tracks
 

@@ -8,7 +8,7 @@ FULL_SCALE = 1.6
 EDGE_LEAD = 0.5e-9
 FLOOR_CONVERSIONS = 5
 DWELL_CONVERSIONS = 10
-RAMP_CONVERSIONS = 24
+RAMP_CONVERSIONS = 16
 CODES = {(0, 0): -1, (0, 1): 0, (1, 0): 1}
 COLUMNS = ["phi1", "phi2", "en", "ready", "mark", "inp", "inn", "outp", "outn", "refp", "refn", "refp_src", "refn_src", "d1", "d0",
            "power", "refp_pin", "refn_pin"]

@@ -107,7 +107,7 @@ def test_floor_of_clean_dwell(figures):
 def test_every_code_seen(figures):
     assert figures["ramp_codes"] == 3
     assert figures["invalid_codes"] == 0
-    assert figures["ramp_conversions"] >= 24
+    assert figures["ramp_conversions"] >= stage.RAMP_CONVERSIONS
 
 
 def test_power(figures):

@@ -56,7 +56,7 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 
 **Gain error of 266% at ss_cold and 80% at ff_hot with mismatch (mdac bench).** The gain pairs sat 0.05 V from the nominal thresholds, and the shifted trip points plus comparator offset put the two inputs of a pair in different codes. The inputs now sit at least 0.15 V from a nominal threshold, and the worst of 10 samples is 0.149%.
 
-**Trip points pinned to the search window (threshold bench).** At ss_cold and ff_hot the bisection ended at exactly +-150 and +-250 mV, the edges of its 100 mV window, so the cases around them tested nothing. The window is now 200 mV wide with 16 steps, and the bench reports a 100% residue error when a trip point still lands on an edge.
+**Trip points pinned to the search window (threshold bench).** At ss_cold and ff_hot the bisection ended at exactly +-150 and +-250 mV, the edges of its 100 mV window, so the cases around them tested nothing. The window is now 200 mV wide with 16 steps, and the bench reports a 100% residue error when a trip point still lands on an edge. Once the ladder hung between the set pins (Comparators and ladder, below), the trip points sat within 1 mV of +-200 mV at every corner, and the window became the 100 mV that the trip_points row allows, with 14 steps to 6 uV.
 
 **Bisection stopped after one step (threshold bench).** Each reset and tran makes a new current plot, so loop vectors vanished. The loop state now lives in the const plot and each result crosses over as a shell variable.
 
@@ -72,7 +72,7 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 
 **REFP 56 mV off its set level with a scaled replica (ref_loop, tt).** A single narrow replica finger sat at another threshold than the wide follower. The follower is now built from units of the replica's width.
 
-**Fingered follower still 3 to 10% off at ss and ff (ref_loop).** The kit's corner models shift a device by its whole width, so a unit with nf = 5 is not five units with nf = 1, and REFP reached 4.9 mV from its level at ff_hot. Every matched unit is now a separate identical instance.
+**Fingered follower still 3 to 10% off at ss and ff (ref_loop).** The kit's corner models shift a device by its whole width, so a unit with nf = 5 is not five units with nf = 1, and REFP reached 4.9 mV from its level at ff_hot. Every matched unit is now an instance of the unit itself: first one instance a unit, then, because about 210 instances slowed every stage run, one instance a unit array with m, which the kit's models multiply exactly (ref_loop at ff_hot gives the same figures to the last digit).
 
 **REFP phase margin of 40.8 degrees with the 1/40 replica (ref_loop, tt).** The small replica could not hold the follower gate still. The gate now has 2 pF of decoupling, parks at VSS in power-down, and a switch closes the replica diode only when enabled.
 
@@ -105,6 +105,10 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 **Feedback factor of 0.277 after extraction (ota_loop, tt).** The two summing sides coupled by 50.7 fF through adjacent Cc-top wires, which counts twice differentially. Spacing those wires 1.2 um and reordering the tracks cut it to 23 to 26 fF and raised the factor to 0.282 (0.276 to 0.288 over the corners). It is still below the plan's 0.30, because the schematic's 0.302 leaves almost no room for the 125 fF of wiring a side. The gain and settling rows are still met.
 
 **Cc plates coupled to moving nets in the drawn core (mdac, tt, extracted).** The first drawn core put 14 to 34 fF between each Cc bottom and the Cs and Cf bottoms, the outputs and CMCTRL, and 9 to 12 fF between each Cc top and the Cf bottoms, outputs and summing nodes. In PHI1 the Cc bottoms sit on REFP and REFN, so this capacitance draws a charge that follows the input: the draw spread was 7.2% and the gain error 0.5% on the extracted core, against 0.03% and 0.10% on the schematic. VSS tracks now fence the Cc bottom and top tracks above the array, the Cc-bottom trunks run on metal4 over a VSS plate, moving trunks cross them on metal4 over a VDD plate, VSS strips run between the capacitor rows and down the column gaps, and the Cs bottoms leave the array under the dummy ring. Each Cc bottom now couples less than 1 fF to signal nets. The draw spread at tt fell to 0.09 to 0.11% and the gain error to 0.17 to 0.18%, with 0.30% on the way, where the REFP track had been put next to a Cs-bottom track (0.70 fF) until a VSS track went between them. The shields add about 6 fF to each Cc top, and the feedback factor fell to 0.269 to 0.282.
+
+**Residue offset of 5.5 to 8.2 mV on the extracted core (mdac, diagnostic run of four conversions at tt and ff_hot).** Above the top-plate switches the SUMN track ran between the PHI1E and PHI1EB tracks and the SUMP track beside PHI1E alone: 2.32 and 2.15 fF from SUMN to PHI1E and PHI1EB, which cancel, against 1.91 and 0.18 fF from SUMP, which do not. When PHI1E falls, about 3 fC reached SUMP alone, 5.5 to 5.9 mV at the output at tt and 5.1 to 8.2 mV at ff_hot, where the function row read 0.615% and decision_residue 0.535%; the schematic gave at most 0.46 mV. The two summing tracks now run over the same span, each between two VSS tracks. Each couples 0.15 to 0.28 fF to PHI1E and PHI1EB, and the same run gives -0.03 to 0.44 mV at tt and -1.47 to 1.90 mV at ff_hot.
+
+**Wrong residue under KLU at 1 mV from a trip point (threshold, ss_cold).** With the KLU solver, the case 1 mV below the low trip point gave a residue of -0.225 V with m = -1, where +0.401 V is right, and PHI2I rose 1.1 ns before PHI2 itself; the default solver gives +0.400 V and PHI2I after PHI2. The threshold, trip and settling benches, whose cases sit near a decision, keep the default solver. KLU stays in the mdac bench, whose inputs sit at least 0.15 V from a nominal threshold and whose figures at tt matched those of the default solver with a 1 ns step to 0.01%, and in the stage bench, whose ramp passes no nearer than 36 mV.
 
 ## Open
 
