@@ -59,12 +59,15 @@ XCD23 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 m=1
 XCD24 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 m=1
 
 * sample tops and reset outputs
-XNTOPP SUMP PHI1E VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-XPTOPP SUMP PHI1EB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
-* 3/6: opens first, 1 pF in 2.6 ns slow and cold, small to spare the summing node
-XNTOPN SUMN PHI1E VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-XPTOPN SUMN PHI1EB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
-* 3/6: matched to TOPP
+XNTOPP SUMP PHI1E VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
+XPTOPP SUMP PHI1EB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
+* 5/5: opens first. Equal widths, so the channel charges of the two halves nearly cancel when
+* PHI1E opens them: what is left splits between VCM and the bottom-plate path by an amount that
+* follows the input, and with 3/6 it raised the gain by up to 0.39% at ff_hot. 1 pF in 2.6 ns
+* slow and cold.
+XNTOPN SUMN PHI1E VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
+XPTOPN SUMN PHI1EB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
+* 5/5: matched to TOPP
 XNRTAP TAP PHI1E VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XPRTAP TAP PHI1EB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 * 2/4: 0.25 pF from the reference side

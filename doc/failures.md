@@ -28,7 +28,7 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 
 **Tail margin of 78 mV at ss_cold.** An 8/2 bias unit ran the tail too dense. The unit is now 16/2, with the tail at 320/2.
 
-**Top-plate switch RC of 3.9 ns at ss_cold.** The 2/4 gate was too weak for 1 pF. It is now 3/6, for 2.5 ns.
+**Top-plate switch RC of 3.9 ns at ss_cold.** The 2/4 gate was too weak for 1 pF. It is now 3/6, for 2.5 ns (later 5/5, below).
 
 **Feedback factor of 0.29 (tt).** Too much capacitance sat on the summing nodes. The input pair was cut to 20/0.6 and the select switches to 2/4.
 
@@ -107,6 +107,8 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 **Cc plates coupled to moving nets in the drawn core (mdac, tt, extracted).** The first drawn core put 14 to 34 fF between each Cc bottom and the Cs and Cf bottoms, the outputs and CMCTRL, and 9 to 12 fF between each Cc top and the Cf bottoms, outputs and summing nodes. In PHI1 the Cc bottoms sit on REFP and REFN, so this capacitance draws a charge that follows the input: the draw spread was 7.2% and the gain error 0.5% on the extracted core, against 0.03% and 0.10% on the schematic. VSS tracks now fence the Cc bottom and top tracks above the array, the Cc-bottom trunks run on metal4 over a VSS plate, moving trunks cross them on metal4 over a VDD plate, VSS strips run between the capacitor rows and down the column gaps, and the Cs bottoms leave the array under the dummy ring. Each Cc bottom now couples less than 1 fF to signal nets. The draw spread at tt fell to 0.09 to 0.11% and the gain error to 0.17 to 0.18%, with 0.30% on the way, where the REFP track had been put next to a Cs-bottom track (0.70 fF) until a VSS track went between them. The shields add about 6 fF to each Cc top, and the feedback factor fell to 0.269 to 0.282.
 
 **Residue offset of 5.5 to 8.2 mV on the extracted core (mdac, diagnostic run of four conversions at tt and ff_hot).** Above the top-plate switches the SUMN track ran between the PHI1E and PHI1EB tracks and the SUMP track beside PHI1E alone: 2.32 and 2.15 fF from SUMN to PHI1E and PHI1EB, which cancel, against 1.91 and 0.18 fF from SUMP, which do not. When PHI1E falls, about 3 fC reached SUMP alone, 5.5 to 5.9 mV at the output at tt and 5.1 to 8.2 mV at ff_hot, where the function row read 0.615% and decision_residue 0.535%; the schematic gave at most 0.46 mV. The two summing tracks now run over the same span, each between two VSS tracks. Each couples 0.15 to 0.28 fF to PHI1E and PHI1EB, and the same run gives -0.03 to 0.44 mV at tt and -1.47 to 1.90 mV at ff_hot.
+
+**Gain error of 0.36% at ff_hot once the summing tracks were fenced (whole sign-off run of d2a0d05, mdac, 5 of 30 samples over 0.3%).** Without mismatch the extracted core gave gains of 2.0017, 2.0056 and 2.0027 in the three code regions at ff_hot, against 1.998 on the schematic and 1.9996, 2.0024 and 2.0005 with the earlier, unbalanced tracks. Moving the input change out of PHI2 and swapping the two inputs of the zero region changed nothing, so neither input feedthrough nor the previous code carries it. Buffers of size 1 on PHI1E and PHI1EB, with slower edges, raised the gain to 2.024 to 2.039, so it comes from the charge that the top-plate switches release when PHI1E opens them: it splits between VCM and the path through the capacitors to the bottom-plate switches, whose resistance follows the input level. By a hand estimate the 3/6 pair releases about 3.6 fC more holes than electrons at ff_hot. Switches of equal width cancel most of it: 4/4 gave 1.9986, 2.0013 and 1.9996, but a switch time constant of 3.29 ns at ss_cold against 3 ns; 5/5 gives 1.9997, 2.0027 and 2.0007 at ff_hot and 2.57 ns.
 
 **Wrong residue under KLU at 1 mV from a trip point (threshold, ss_cold).** With the KLU solver, the case 1 mV below the low trip point gave a residue of -0.225 V with m = -1, where +0.401 V is right, and PHI2I rose 1.1 ns before PHI2 itself; the default solver gives +0.400 V and PHI2I after PHI2. The threshold, trip and settling benches, whose cases sit near a decision, keep the default solver. KLU stays in the mdac bench, whose inputs sit at least 0.15 V from a nominal threshold and whose figures at tt matched those of the default solver with a 1 ns step to 0.01%, and in the stage bench, whose ramp passes no nearer than 36 mV.
 
