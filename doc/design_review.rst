@@ -10,10 +10,11 @@ ff_hot.
 
 Cases 11 to 18 were found in the first cut by reading its netlists and running one bench at one
 corner. Cases 19 to 21 come from a review of the changes that those repairs made to the plan, by
-a reviewer who read only the specification and the plan. Case 22 was found when the stage
-configuration first simulated the extracted core. Their results quote the whole sign-off
-run of commit 9443623 (``make check`` in a clean clone), with the core extracted, unless they
-say otherwise.
+a reviewer who read only the specification and the plan. Cases 22 to 24 were found once the
+stage configuration simulated the extracted core. The results of cases 11 to 22 quote the whole
+sign-off run of commit 9443623 (``make check`` in a clean clone), with the core extracted, unless
+they say otherwise; cases 23 and 24 changed the core after that run, and their results, with
+the later figures of cases 17 to 19, quote the whole sign-off run of commit 855deb1.
 
 .. list-table::
    :header-rows: 1
@@ -208,12 +209,12 @@ Review of the first cut
    * - 17
      - The stage bench took 10 to 24 minutes a corner and gave no value under a double load.
      - medium
-     - Dwell ends 10 conversions after READY, ramp of 24 conversions, KLU, a 5 ns step
-       between edges, and a 70-minute allowance. Not met: the run is still longer than the
-       10-minute budget.
+     - Dwell ends 10 conversions after READY, ramp of 16 conversions, KLU, a 5 ns step
+       between edges, follower units repeated with m, and a 70-minute allowance. Not met: the
+       run is still longer than the 10-minute budget.
      - whole sign-off run, run-time table in the README
-     - Not met: stage runs of 24 to 34 minutes, and 378 minutes of processor time for the whole
-       run on 8 cores.
+     - Not met: stage runs of 24 to 34 minutes and 378 minutes of processor time in the run of
+       9443623; 18.5 to 20.5 minutes and 276 minutes in the run of 855deb1.
    * - 18
      - No wire load sat on the summing nodes or the outputs in the schematic.
      - medium
@@ -221,8 +222,9 @@ Review of the first cut
        feedback factor to 0.276 to 0.288, below the plan's 0.30.
      - ota_loop and every bench that uses mdac_core
      - Feedback factor 0.269 to 0.282, gain error at most 0.22% with mismatch, settling error
-       at most 0.087%. The residue error at ff_hot, 0.615%, misses its row and stands in the
-       pending list.
+       at most 0.087%. The residue error at ff_hot, 0.615%, missed its row until case 23.
+       Run of 855deb1: feedback factor 0.268 to 0.282, gain error at most 0.21%, settling
+       error at most 0.061%.
    * - 19
      - With the comparators clocked from PHI1D, valid came 2.9 to 3.1 ns after the PHI1 fall
        for a 5 mV overdrive at ss_cold, past the 2.5 ns budget and the 3 ns gap.
@@ -231,8 +233,9 @@ Review of the first cut
        PHI1E opens, so later kickback cannot move it.
      - phase_gen, threshold, settling
      - Comparator delay and every phase_gen row met at every corner. The threshold bench's
-       residue error at ff_hot (0.535%) misses from the static residue error of case 18, not
-       from a late decision.
+       residue error at ff_hot (0.535%) missed from the static offset of case 23, not from a
+       late decision; 0.050%, 0.105% and 0.184% at tt, ss_cold and ff_hot in the run of
+       855deb1.
    * - 20
      - If PS tested a later copy of PHI2 than the one that sets PHI2I, PS could pulse at the
        start of PHI2.
@@ -258,3 +261,27 @@ Review of the first cut
        1 fF to signal nets, each Cc top 3.5 to 4.7 fF, mostly to the summing nodes.
      - mdac on the extracted core, coupling table from the extraction
      - Draw spread 0.11% and gain error 0.18% at tt over 10 samples, extracted.
+   * - 23
+     - With the core extracted, the residue carried an offset of 5.5 to 5.9 mV at tt and 5.1 to
+       8.2 mV at ff_hot, so function (0.615%) and decision_residue (0.535%) missed at ff_hot.
+       Above the top-plate switches the SUMN track ran between the PHI1E and PHI1EB tracks,
+       whose couplings cancel, and the SUMP track beside PHI1E alone (1.9 fF), so the fall of
+       PHI1E put about 3 fC on SUMP alone.
+     - high
+     - Both summing-node tracks run over the same span, each between two VSS tracks. Each
+       couples 0.15 to 0.28 fF to PHI1E and PHI1EB.
+     - stage (function), threshold (decision_residue), the coupling table of the extraction
+     - Run of 855deb1: function 0.147%, 0.270% and 0.367% and decision_residue
+       0.050%, 0.105% and 0.184% at tt, ss_cold and ff_hot.
+   * - 24
+     - With the tracks balanced, the extracted gain at ff_hot rose to 2.0056 in the zero region
+       without mismatch (0.36% error with it), against 1.998 on the schematic. The 3/6
+       top-plate switches release more holes than electrons when PHI1E opens them, and the
+       rest splits between VCM and the path to the bottom-plate switches, whose resistance
+       follows the input level. Slower PHI1E edges made it worse (2.039).
+     - high
+     - Top-plate switches of equal width, 5/5, whose channel charges nearly cancel. 4/4 gave
+       gain errors under 0.07% but a switch time constant of 3.29 ns at ss_cold.
+     - mdac with 10 samples at every corner, switches
+     - Run of 855deb1: gain error at most 0.185%, 0.209% and 0.196% at tt, ss_cold and
+       ff_hot over 10 samples, switch time constant 2.57 ns at ss_cold.

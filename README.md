@@ -33,37 +33,37 @@ The MDAC core (OTA, common-mode feedback, capacitor array and its switches) is d
 
 <!-- results table: written by scripts/results_table.py -->
 
-Every figure below is the worst value of its row in the whole sign-off run of commit 9443623 (`make check` in a clean clone, 2026-12-20), judged at each corner as the row states (over every mismatch sample where the row has samples). A figure that its bench can resolve only to a numerical floor is followed by that floor. The last column says whether the bench simulated the schematic or the extracted layout.
+Every figure below is the worst value of its row in the whole sign-off run of commit 855deb1 (`make check` in a clean clone, 2026-12-20), judged at each corner as the row states (over every mismatch sample where the row has samples). A figure that its bench can resolve only to a numerical floor is followed by that floor. The last column says whether the bench simulated the schematic or the extracted layout.
 
 | Row | Figure | Unit | tt | ss_cold | ff_hot | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| settling_error | settling.error_pct | % | 0.08206 | 0.08707 | 0.0247 | at most 0.1 | extracted core, other blocks schematic |
-| ref_spread | stage.ref_spread_mv | mV | 0.05789 (floor 0.015) | 0.08794 (floor 0.031) | 0.02823 (floor 0.0026) | at most 1 | extracted core, other blocks schematic |
-| gain_error | mdac.gain_error_pct | % | 0.1819 | 0.2245 | 0.1674 | at most 0.3 | extracted core, other blocks schematic |
-| phase_margin | ota_loop.phase_margin_deg | deg | 85.55 | 88.91 | 84.26 | at least 55 | extracted core, other blocks schematic |
+| settling_error | settling.error_pct | % | 0.06148 | 0.06008 | 0.01956 | at most 0.1 | extracted core, other blocks schematic |
+| ref_spread | stage.ref_spread_mv | mV | 0.05384 (floor 0.014) | 0.05903 (floor 0.031) | 0.01983 (floor 0.0011) | at most 1 | extracted core, other blocks schematic |
+| gain_error | mdac.gain_error_pct | % | 0.1849 | 0.2092 | 0.1964 | at most 0.3 | extracted core, other blocks schematic |
+| phase_margin | ota_loop.phase_margin_deg | deg | 85.51 | 88.82 | 84.28 | at least 55 | extracted core, other blocks schematic |
 | ready_time | stage.ready_us | us | 1.171 | 1.171 | 1.171 | at most 1.5 | extracted core, other blocks schematic |
-| active_power | stage.active_mw | mW | 1.097 |  |  | at most 6 | extracted core, other blocks schematic |
+| active_power | stage.active_mw | mW | 1.098 |  |  | at most 6 | extracted core, other blocks schematic |
 | powerdown_current | powerdown.supply_ua | uA |  |  | 1.429 | at most 10 | extracted core, other blocks schematic |
-| ref_spread_slow (stretch) | stage.ref_spread_mv | mV |  | 0.08794 (floor 0.031) |  | at most 0.5 | extracted core, other blocks schematic |
-| function_typical | stage.residue_error_pct | % | 0.3013 |  |  | at most 0.5 | extracted core, other blocks schematic |
-| function | stage.residue_error_pct | % | 0.3013 | 0.1988 | 0.6154 | at most 0.5 | extracted core, other blocks schematic |
-| ready_settled | stage.ready_error_pct | % | 0.008001 | 0.02064 | 0.009179 | at most 0.1 | extracted core, other blocks schematic |
-| reference_draw | mdac.draw_spread_pct | % | 0.1083 | 0.5047 | 0.1004 | at most 1 | extracted core, other blocks schematic |
-| cm_phase_margin | ota_loop.cm_phase_margin_deg | deg | 99.58 | 99.3 | 99.3 | at least 45 | extracted core, other blocks schematic |
+| ref_spread_slow (stretch) | stage.ref_spread_mv | mV |  | 0.05903 (floor 0.031) |  | at most 0.5 | extracted core, other blocks schematic |
+| function_typical | stage.residue_error_pct | % | 0.1475 |  |  | at most 0.5 | extracted core, other blocks schematic |
+| function | stage.residue_error_pct | % | 0.1475 | 0.2703 | 0.3666 | at most 0.5 | extracted core, other blocks schematic |
+| ready_settled | stage.ready_error_pct | % | 0.01272 | 0.02275 | 0.008777 | at most 0.1 | extracted core, other blocks schematic |
+| reference_draw | mdac.draw_spread_pct | % | 0.1118 | 0.344 | 0.1044 | at most 1 | extracted core, other blocks schematic |
+| cm_phase_margin | ota_loop.cm_phase_margin_deg | deg | 99.6 | 99.25 | 99 | at least 45 | extracted core, other blocks schematic |
 | refp_phase_margin | ref_loop.refp_phase_margin_deg | deg | 76.51 | 74.21 | 77.73 | at least 45 | schematic |
 | refn_phase_margin | ref_loop.refn_phase_margin_deg | deg | 60.55 | 65.49 | 57.95 | at least 45 | schematic |
 | bias_startup | bias_start.start_us | us | 0.1697 | 0.1896 | 0.1621 | at most 0.5 | schematic |
-| refp_level | stage.refp_error_mv | mV | 0.6828 | 2.161 | 4.07 | at most 5 | extracted core, other blocks schematic |
-| refn_level | stage.refn_error_mv | mV | 1.581 | 3.969 | 1.565 | at most 5 | extracted core, other blocks schematic |
-| refp_set_current | stage.refp_pin_ua | uA | 7.136 | 5.65 | 9.139 | at most 10 | extracted core, other blocks schematic |
-| refn_set_current | stage.refn_pin_ua | uA | 6.312 | 5.144 | 7.829 | at most 10 | extracted core, other blocks schematic |
+| refp_level | stage.refp_error_mv | mV | 0.6811 | 2.157 | 4.072 | at most 5 | extracted core, other blocks schematic |
+| refn_level | stage.refn_error_mv | mV | 1.578 | 3.956 | 1.565 | at most 5 | extracted core, other blocks schematic |
+| refp_set_current | stage.refp_pin_ua | uA | 7.137 | 5.651 | 9.14 | at most 10 | extracted core, other blocks schematic |
+| refn_set_current | stage.refn_pin_ua | uA | 6.311 | 5.144 | 7.828 | at most 10 | extracted core, other blocks schematic |
 | follower_gate_room | ref_loop.refp_gate_v | V | 0.6631 | 0.7976 | 0.5647 | at least 0.25 | schematic |
 | follower_gate_room_n | ref_loop.refn_gate_v | V | 0.6666 | 0.6826 | 0.6638 | at least 0.25 | schematic |
 | follower_saturation | ref_loop.min_sat_margin_mv | mV | 265.3 | 264.4 | 243.9 | at least 100 | schematic |
-| ota_gain_low | ota_loop.gain_db_0p5 | dB | 70.26 | 71.78 | 67.79 | at least 62 | extracted core, other blocks schematic |
-| ota_gain_mid | ota_loop.gain_db_0p9 | dB | 71.23 | 72.38 | 69.61 | at least 62 | extracted core, other blocks schematic |
-| ota_gain_high | ota_loop.gain_db_1p3 | dB | 66.01 | 64.48 | 65.66 | at least 62 | extracted core, other blocks schematic |
-| switch_time_constant | switches.rc_max_ns | ns | 1.271 | 2.509 | 0.9761 | at most 3 | schematic |
+| ota_gain_low | ota_loop.gain_db_0p5 | dB | 70.24 | 71.76 | 67.72 | at least 62 | extracted core, other blocks schematic |
+| ota_gain_mid | ota_loop.gain_db_0p9 | dB | 71.22 | 72.37 | 69.55 | at least 62 | extracted core, other blocks schematic |
+| ota_gain_high | ota_loop.gain_db_1p3 | dB | 65.99 | 64.47 | 65.61 | at least 62 | extracted core, other blocks schematic |
+| switch_time_constant | switches.rc_max_ns | ns | 1.431 | 2.568 | 1.123 | at most 3 | schematic |
 | comparator_delay | comparator.delay_5mv_ns | ns | 0.6733 | 0.8872 | 0.5321 | at most 2.5 | schematic |
 | ladder_current | comparator.ladder_ua | uA | 4.746 | 4.322 | 5.347 | at most 6 | schematic |
 | ladder_off_current | comparator.ladder_off_ua | uA | 1.039e-06 | 9.29e-07 | 1.646e-05 | at most 0.01 | schematic |
@@ -73,38 +73,38 @@ Every figure below is the worst value of its row in the whole sign-off run of co
 | pair_short_before_release | phase_gen.pair_missing_count |  | 0 | 0 | 0 | at most 0 | schematic |
 | pair_short_width | phase_gen.pair_width_ns | ns | 1.118 | 1.115 | 0.869 | at least 0.6 | schematic |
 | phase_code | phase_gen.code_errors |  | 0 | 0 | 0 | at most 0 | schematic |
-| decision_residue | threshold.residue_error_pct | % | 0.3963 | 0.3947 | 0.535 | at most 0.5 | extracted core, other blocks schematic |
+| decision_residue | threshold.residue_error_pct | % | 0.04951 | 0.1045 | 0.1837 | at most 0.5 | extracted core, other blocks schematic |
 | trip_points | trip.trip_error_mv | mV | 16.92 | 17.11 | 16.87 | at most 50 | schematic |
 
 <!-- end of results table -->
 
-The reference-draw row reads the charge from charge meters on the reference pins of the mdac bench, over 10 fixed-seed mismatch samples at each corner. The stage bench's spread carries its own numerical floor, taken from the last five conversions of the input dwell. Two rows miss at ff_hot and stand in `signoff/pending`: the residue error on the ramp (function) and at the trip points (decision_residue). With the core extracted, the residue at ff_hot carries an offset of about 5 mV and a term of about 3 mV per code step, which the schematic does not show. That run was made before these two rows were listed, so its verdict was SIGNOFF FAIL on exactly these two rows. The drawn core alone signs off (SIGNOFF PASS of `signoff/mdac_core.toml`).
+The reference-draw row reads the charge from charge meters on the reference pins of the mdac bench, over 10 fixed-seed mismatch samples at each corner. The stage bench's spread carries its own numerical floor, taken from the last five conversions of the input dwell. Every row above is met at every corner, with the core extracted wherever a bench passes through it. The verdict of that run is SIGNOFF OPEN: what fails is what `signoff/pending` lists, the rows of the model, the sequencer's bench and flow, which are not built yet. The drawn core alone signs off (SIGNOFF PASS of `signoff/mdac_core.toml`). On the stage bench's ramp, about 1 V/us, the sampled input lags the input pins by about 2 ns at ss_cold, the time constant of the top-plate switches with 1 pF, which accounts for most of the 0.27% residue error there.
 
 ### Run times
 
 <!-- run times: written by scripts/results_table.py -->
 
-Wall time of each bench's runs in the whole sign-off run of commit 9443623 (`make check` in a clean clone, 2026-12-20), one ngspice thread a run, from each run folder's deck and log. The sum is what a machine with one core would spend.
+Wall time of each bench's runs in the whole sign-off run of commit 855deb1 (`make check` in a clean clone, 2026-12-20), one ngspice thread a run, from each run folder's deck and log. The sum is what a machine with one core would spend.
 
 | Bench | Runs | Longest run, min | Sum, min |
 |---|---|---|---|
-| mdac | 30 | 8.1 | 204.2 |
-| stage | 3 | 34.1 | 96.8 |
-| threshold | 3 | 12.8 | 36.8 |
-| settling | 3 | 7.9 | 22.6 |
-| trip | 30 | 0.6 | 15.5 |
-| phase_gen | 3 | 3.4 | 9.9 |
-| powerdown | 1 | 6.3 | 6.3 |
-| comparator | 3 | 1.3 | 3.6 |
-| ref_loop | 3 | 1.3 | 3.4 |
-| ota_loop | 6 | 0.2 | 0.8 |
+| mdac | 30 | 4.5 | 114.7 |
+| stage | 3 | 20.5 | 59.0 |
+| threshold | 3 | 15.1 | 43.6 |
+| settling | 3 | 6.0 | 17.3 |
+| trip | 30 | 0.6 | 16.5 |
+| phase_gen | 3 | 3.3 | 9.3 |
+| powerdown | 1 | 4.4 | 4.4 |
+| comparator | 3 | 1.2 | 3.4 |
+| ota_loop | 6 | 0.2 | 0.9 |
+| ref_loop | 3 | 0.1 | 0.4 |
 | switches | 3 | 0.1 | 0.2 |
 | bias_start | 3 | 0.0 | 0.1 |
-| all | 91 | | 400.1 |
+| all | 91 | | 269.6 |
 
 <!-- end of run times -->
 
-The run took 59 minutes on 8 cores, with 378 minutes of processor time. The runs shared the cores, so each wall time above is longer than the same run alone. The plan's budgets are not met: the stage bench takes more than the 10 minutes a corner that its budget allows, and the runs add up to far more than the 180 minutes that a machine with two cores could finish inside CI's two hours. `signoff/fermdac.toml` gives the stage bench 70 minutes. The attempts to shorten it are in `doc/failures.md`.
+The run took 45 minutes on 8 cores, with 276 minutes of processor time (59 and 378 in the run before the follower units were repeated with m and the mdac bench was given KLU). The runs shared the cores, so each wall time above is longer than the same run alone. The plan's budgets are not met: the stage bench takes 18.5 to 20.5 minutes a corner against 10, the mdac, threshold and settling benches take more than 2 minutes a run, and the runs add up to 270 minutes, more than the 180 minutes that a machine with two cores could finish inside CI's two hours. `signoff/fermdac.toml` gives the stage bench 70 minutes. The attempts to shorten it are in `doc/failures.md`.
 
 ![MDAC core layout](doc/mdac_core_layout.png)
 
@@ -112,7 +112,7 @@ The run took 59 minutes on 8 cores, with 378 minutes of processor time. The runs
 
 The project needs the sign-off tool `signoff`, ngspice 45, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT` and Python 3 with venv. `signoff` judges every figure against the specification, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The decks run through `signoff`, which supplies the models and the standard cells, so no deck names a path of the kit. On a fresh clone, this runs the whole stage at the typical corner (about 20 minutes on one core), prints its figures and draws its residue into `build/stage-tt/residue.png`:
+The decks run through `signoff`, which supplies the models and the standard cells, so no deck names a path of the kit. On a fresh clone, this runs the whole stage at the typical corner (about 15 to 20 minutes on one core), prints its figures and draws its residue into `build/stage-tt/residue.png`:
 
 ```
 make stage
@@ -144,7 +144,7 @@ The residue is OUTP - OUTN = 2 (INP - INN) - m (REFP - REFN). Block ports are li
 
 ## Costs and changes from the published method
 
-Cc lowers the feedback factor from one half to one third, so the OTA needs 1.5 times the bandwidth and a higher loop gain for the same settling and gain error. The ota_loop bench prints the factor as beta_code0. On the extracted core it is 0.269 to 0.282 over the corners, below the plan's 0.30, because about 95 fF of wiring a side sits on each summing node and the Cc shields add about 6 fF to each Cc top. The loop gain A beta stays above 750, twice what the 0.3% gain error needs.
+Cc lowers the feedback factor from one half to one third, so the OTA needs 1.5 times the bandwidth and a higher loop gain for the same settling and gain error. The ota_loop bench prints the factor as beta_code0. On the extracted core it is 0.268 to 0.282 over the corners, below the plan's 0.30, because about 95 fF of wiring a side sits on each summing node and the Cc shields add about 6 fF to each Cc top. The loop gain A beta stays above 750, twice what the 0.3% gain error needs.
 
 Cc is split into two halves a side. For m = 0 one half goes straight and one crossed, so the injected charge is zero while every code loads the summing nodes alike. In the published method Cc is reset for m = 0, which would leave that code at a feedback factor of one half.
 
