@@ -7,7 +7,7 @@ CONFIG := signoff/fermdac.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all venv sequencer test stage layout layout-png crossed signoff check results clean
+.PHONY: all venv sequencer test stage layout layout-png crossed signoff check results datasheet clean
 
 all: venv sequencer layout
 
@@ -61,13 +61,17 @@ crossed: all
 signoff: all
 	signoff run $(CONFIG)
 
-# README results table and run times from the last whole sign-off run, named by RUN
+# README and datasheet tables and run times from the last whole sign-off run, named by RUN
 RUN ?= the last whole sign-off run in build/signoff
 results: venv
 	$(PYTHON) scripts/results_table.py --run "$(RUN)" \
 	  --config signoff/fermdac.toml --config signoff/mdac_core.toml \
 	  --values build/signoff/fermdac/spec/values.csv --values build/signoff/mdac_core/spec/values.csv \
 	  --spec-dir build/signoff/fermdac/spec --spec-dir build/signoff/mdac_core/spec
+
+# Datasheet curves from the same run, named by RUN in each title
+datasheet: venv
+	$(PYTHON) scripts/plot_datasheet.py --spec-dir build/signoff/fermdac/spec --run "$(RUN)" --out doc
 
 clean:
 	rm -rf build spec

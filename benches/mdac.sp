@@ -50,7 +50,8 @@ CQN qmeter_n 0 1p
 RQN qmeter_n 0 100G
 
 * KLU, and a step that may grow to 5 ns between clock edges where the 1 ns print step held it,
-* take about a quarter off the run; the gain error moved by 0.0001% and the draw spread by 0.01%.
+* take about a quarter off the run. Compared at tt, the gain error moved by 0.0001% and the draw
+* spread by 0.01%.
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear klu
 
 .control

@@ -54,6 +54,8 @@ Ipn 0 xn dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save xp xn yp yn sump sumn vpp#branch vpn#branch vdd#branch
 
 * OTA gain at each output level
@@ -105,6 +107,7 @@ foreach mode 1 2
   let tl = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
   let mag = db(tl)
   let phs = 180 / pi * cph(tl)
+  wrdata ota_loop_mode{$mode}.txt mag phs
   meas ac fc when mag = 0
   meas ac phc find phs when mag = 0
   let pm = 180 + phc

@@ -30,7 +30,7 @@ VINN inn_src 0 PWL(0 {0.9-v0/2}
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 
 .control
-save outp outn
+save outp outn phi2
 
 * residues at the end of a 47 ns PHI2
 tran 1n 0.5u 0 5n
@@ -43,6 +43,11 @@ while k < 5
   let fast[k] = x_fast
   let k = k + 1
 end
+
+* write the fast run for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata settling_fast.txt vout_d v(phi2)
 
 * settled residues after a 197 ns PHI2
 alterparam period=250n
@@ -57,6 +62,9 @@ while k < 5
   let slow[k] = x_slow
   let k = k + 1
 end
+
+* write the settled run for the datasheet
+wrdata settling_slow.txt vout_d
 
 * time to 0.05% of full scale for the full-scale step
 let final = slow[1]

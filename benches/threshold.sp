@@ -20,9 +20,9 @@ VINN inn_src 0 {0.9-vin/2}
 .control
 save inp inn outp outn d1 d0 refp refn xdut.dh xdut.dl
 
-* bisect the trip point of each comparator, 14 steps from a 100 mV window, to 6 uV, within the
-* 10 uV of the nearest case. The window is the 50 mV either side that the trip_points row allows;
-* a trip point outside it is reported as a 100% residue error.
+* Bisect the trip point of each comparator in 14 steps over a 100 mV window, which leaves it
+* known to 6 uV, finer than the nearest case at 10 uV. The window is the 50 mV either side that
+* the trip_points row allows, and a trip point outside it is reported as a 100% residue error.
 * Loop state lives in the const plot, and each result crosses over as a shell variable,
 * because every reset and tran makes a new current plot. Each step stops once the
 * comparators have fired and reads their outputs, which D1 D0 take over at the fall of PHI2.

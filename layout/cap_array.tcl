@@ -9,6 +9,9 @@ set unit_x {-45.1 -33.0 -20.0 -7.2}
 set unit_pitch_y 9.3
 set shield_gap 1.44
 
+# Summing-node trunks, one each side of the centre line
+set summing_trunk_x 20.73
+
 # Common-centroid order of one half, rows 1 to 4 from the bottom, columns 1 to 3 from the outside
 # S and F share the summing node, A and B are the Cc halves.
 set unit_order {
@@ -75,7 +78,7 @@ proc cs_riser {x y yto} {
 
 # Draw and wire the array
 proc draw_array {} {
-    global array_exit unit_order track_y shield_gap
+    global array_exit unit_order track_y shield_gap summing_trunk_x
     set p_nets {S {SUMP BSP} F {SUMP BFP} A {TAP BAP} B {TBP BBP}}
 
     # place the units
@@ -292,7 +295,7 @@ proc draw_array {} {
     # strap the summing node on metal5: rows 1 and 4 across, the Cf column up and out of the array
     foreach sign {1 -1} {
         set name [expr {$sign > 0 ? "SUMP" : "SUMN"}]
-        set xc [expr {$sign * -20.73}]
+        set xc [expr {$sign * -$summing_trunk_x}]
         foreach row {1 4} {
             set y [lindex [unit_origin 0 $row] 1]
             set a [expr {$sign * (-33.73 - 0.8)}]

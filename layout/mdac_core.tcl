@@ -510,8 +510,8 @@ foreach {shield reference} {B1,VSS~1,L B1,REFP,L B1,VSS~1,R B1,REFN,R} {
 # Run the summing-node tracks above the top-plate switches over the same span, each fenced by
 # VSS, so that both cross the same gate stubs and neither runs beside a clock track
 foreach key {C1,SUMP,F C1,SUMN,F} {
-    stretch $key -20.73
-    stretch $key 20.73
+    stretch $key -$summing_trunk_x
+    stretch $key $summing_trunk_x
 }
 draw_tracks
 

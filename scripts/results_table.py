@@ -8,6 +8,8 @@ import re
 import sys
 import tomllib
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from crossed import limit_text, rows_of  # noqa: E402
 
@@ -15,7 +17,16 @@ BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 TIMES_BEGIN = "<!-- run times: written by scripts/results_table.py -->"
 TIMES_END = "<!-- end of run times -->"
+SHEET_BEGIN = "<!-- characteristics: written by scripts/results_table.py -->"
+SHEET_END = "<!-- end of characteristics -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# project rows that the datasheet lists beside the specification's
+SHEET_ROWS = ("refp_level", "refn_level", "refp_set_current", "refn_set_current", "ota_gain_low", "ota_gain_mid",
+              "ota_gain_high", "trip_points", "comparator_delay", "switch_time_constant")
+
+# benches that simulate no netlist of their own kind
+SOURCES = {"logic": "RTL in Icarus", "flow": "routed sequencer, OpenROAD"}
 
 # rows whose bench prints its own numerical floor
 FLOORS = {"ref_spread": ("stage", "spread_floor_mv"), "ref_spread_slow": ("stage", "spread_floor_mv")}
@@ -74,11 +85,8 @@ def netlist_of(spec_dirs, bench):
     raise ValueError(f"{bench}: some runs used the extracted core and some did not")
 
 
-def build_table(configs, value_files, run_name, spec_dirs=()):
-    rows = {spec["name"]: spec for config in configs for spec in rows_of(config)}
-    netlists = {}
-
-    # gather values per row and corner
+def gather(rows, value_files):
+    """Return {row: {unit, netlist, corners: {corner: [values]}}} from the values files."""
     table = {}
     for path in value_files:
         for row, corner, value, unit, netlist in read_values(path):
@@ -87,6 +95,27 @@ def build_table(configs, value_files, run_name, spec_dirs=()):
             entry = table.setdefault(row, {"unit": unit, "netlist": set(), "corners": {}})
             entry["netlist"].add(netlist)
             entry["corners"].setdefault(corner, []).append(value)
+    return table
+
+
+def source_of(spec_dirs, bench, entry, netlists):
+    """Words for what a row's figure was simulated on."""
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if spec_dirs and bench not in netlists:
+        netlists[bench] = netlist_of(spec_dirs, bench)
+    netlist = netlists.get(bench)
+    if netlist is None:
+        netlist = ", ".join(sorted(entry["netlist"]))
+    if bench == "model":
+        return f"model, block runs on the {netlist}"
+    return netlist
+
+
+def build_table(configs, value_files, run_name, spec_dirs=()):
+    rows = {spec["name"]: spec for config in configs for spec in rows_of(config)}
+    netlists = {}
+    table = gather(rows, value_files)
 
     lines = [
         BEGIN,
@@ -113,18 +142,60 @@ def build_table(configs, value_files, run_name, spec_dirs=()):
                     cell += f" (floor {floor:.2g})"
             cells.append(cell)
         kind = " (stretch)" if spec.get("stretch") else ""
-        bench = spec["figure"].split(".")[0]
-        if spec_dirs and bench not in netlists:
-            netlists[bench] = netlist_of(spec_dirs, bench)
-        netlist = netlists.get(bench)
-        if netlist is None:
-            netlist = ", ".join(sorted(entry["netlist"]))
+        netlist = source_of(spec_dirs, spec["figure"].split(".")[0], entry, netlists)
         lines.append(
             f"| {name}{kind} | {spec['figure']} | {entry['unit']} | "
             + " | ".join(cells)
             + f" | {limit_text(spec)} | {netlist} |"
         )
     lines += ["", END]
+    return "\n".join(lines)
+
+
+def locked_rows(config):
+    """Names of the rows that a configuration takes from its included limits."""
+    data = tomllib.loads(pathlib.Path(config).read_text())
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    return {spec["name"] for include in includes for spec in rows_of(include)}
+
+
+def build_characteristics(configs, value_files, run_name, spec_dirs=()):
+    """Datasheet table: least, typical and largest value of each row over the corners."""
+    rows = {spec["name"]: spec for config in configs for spec in rows_of(config)}
+    wanted = set(SHEET_ROWS).union(*(locked_rows(config) for config in configs))
+    table = gather(rows, value_files)
+    netlists = {}
+    lines = [
+        SHEET_BEGIN,
+        "",
+        f"Values from {run_name}. Minimum and maximum are taken over the corners at which the "
+        "row is judged and over every mismatch sample, and the typical value is the tt figure "
+        "(the median of its samples where the row has samples). The last column says what was "
+        "simulated.",
+        "",
+        "| Parameter | Figure | Min | Typ | Max | Unit | Limit | Source |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, spec in rows.items():
+        if name not in wanted or name not in table:
+            continue
+        entry = table[name]
+        values = [value for corner in entry["corners"].values() for value in corner]
+        typical = entry["corners"].get("tt")
+        typical_text = f"{float(np.median(typical)):.4g}" if typical else ""
+        if len(values) == 1:
+            low = high = ""
+        else:
+            low, high = f"{min(values):.4g}", f"{max(values):.4g}"
+        kind = " (stretch)" if spec.get("stretch") else ""
+        source = source_of(spec_dirs, spec["figure"].split(".")[0], entry, netlists)
+        lines.append(
+            f"| {name}{kind} | {spec['figure']} | {low} | {typical_text} | {high} | {entry['unit']} | "
+            f"{limit_text(spec)} | {source} |"
+        )
+    lines += ["", SHEET_END]
     return "\n".join(lines)
 
 
@@ -175,6 +246,7 @@ def main():
     parser.add_argument("--run", required=True, help="words that name the run")
     parser.add_argument("--spec-dir", action="append", default=[], help="spec folder of the run, for run times")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
     args = parser.parse_args()
 
     print(f"results_table: reading {len(args.values)} values files")
@@ -187,6 +259,11 @@ def main():
         text = replace_between(text, TIMES_BEGIN, TIMES_END, build_times(run_minutes(args.spec_dir), args.run), readme)
     readme.write_text(text)
     print(f"results_table: wrote {readme}")
+
+    sheet = pathlib.Path(args.datasheet)
+    block = build_characteristics(args.config, args.values, args.run, args.spec_dir)
+    sheet.write_text(replace_between(sheet.read_text(), SHEET_BEGIN, SHEET_END, block, sheet))
+    print(f"results_table: wrote {sheet}")
 
 
 if __name__ == "__main__":

@@ -166,3 +166,40 @@ def test_mixed_netlists_fail(tmp_path):
         (folder / "cells.spice").write_text(text)
     with pytest.raises(ValueError):
         results_table.netlist_of([tmp_path], "mdac")
+
+
+# datasheet characteristics over the corners
+def sheet_line(table, row):
+    return [cell.strip() for cell in table_line(table, row).split("|")]
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.9, 0.4), (0.9, 0.4, 0.2)])
+def test_characteristics_span_the_corners(tmp_path, config, order):
+    corners = ("tt", "ss_cold", "ff_hot")
+    lines = [f"spread,{corner},{value},mV,schematic" for corner, value in zip(corners, order)]
+    table = results_table.build_characteristics([config], [write_values(tmp_path, lines)], "run one")
+    cells = sheet_line(table, "spread")
+    assert cells[3:6] == ["0.2", f"{order[0]:.4g}", "0.9"]
+    assert "from run one." in table
+
+
+def test_characteristics_typical_is_the_median_of_samples(tmp_path, config):
+    lines = [f"spread,tt sample {index},{value},mV,schematic" for index, value in enumerate((0.1, 0.5, 0.3), 1)]
+    table = results_table.build_characteristics([config], [write_values(tmp_path, lines)], "run one")
+    assert sheet_line(table, "spread")[4] == "0.3"
+
+
+def test_characteristics_keep_only_locked_and_listed_rows(tmp_path, config):
+    lines = ["spread,tt,0.3,mV,schematic", "gain,tt,64,dB,schematic"]
+    table = results_table.build_characteristics([config], [write_values(tmp_path, lines)], "run one")
+    assert "| spread |" in table
+    assert "| gain |" not in table
+
+
+def test_characteristics_name_the_model(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text(LIMITS.replace("stage.spread_mv", "model.spread_error_mv"))
+    (tmp_path / "config.toml").write_text(CONFIG.format(limits="limits.toml"))
+    path = write_values(tmp_path, ["spread,tt,0.01,mV,schematic"])
+    table = results_table.build_characteristics(["config.toml"], [path], "run one")
+    assert sheet_line(table, "spread")[-2] == "model, block runs on the schematic"

@@ -126,36 +126,9 @@ make check
 
 `make stage CORNER=ss_cold` runs another corner. `signoff sim signoff/fermdac.toml BENCH --corner tt` runs one bench while you design.
 
-## Interface
-
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.71 to 1.89 V |
-| INP, INN | input | 1.6 V peak-to-peak differential around 0.9 V |
-| PHI1, PHI2 | input | non-overlapping phases, 10 MHz, 47 ns high, 3 ns gaps |
-| EN | input | high to run, low for power-down |
-| REFP_SET, REFN_SET | input | reference levels, 1.3 V and 0.5 V |
-| OUTP, OUTN | output | differential residue, taken at the fall of PHI2 |
-| D1, D0 | output | code, 00 for m = -1, 01 for m = 0, 10 for m = +1, registered at the fall of PHI2 |
-| READY | output | high once the residue is settled after EN |
-| REFP, REFN | output | buffered references, decoupled by 20 pF each |
-
-The residue is OUTP - OUTN = 2 (INP - INN) - m (REFP - REFN). Block ports are listed in `doc/blocks.md`.
-
-## Costs and changes from the published method
-
-Cc lowers the feedback factor from one half to one third, so the OTA needs 1.5 times the bandwidth and a higher loop gain for the same settling and gain error. The ota_loop bench prints the factor as beta_code0. On the extracted core it is 0.268 to 0.282 over the corners, below the plan's 0.30, because about 95 fF of wiring a side sits on each summing node and the Cc shields add about 6 fF to each Cc top. The loop gain A beta stays above 750, twice what the 0.3% gain error needs.
-
-Cc is split into two halves a side. For m = 0 one half goes straight and one crossed, so the injected charge is zero while every code loads the summing nodes alike. In the published method Cc is reset for m = 0, which would leave that code at a feedback factor of one half.
-
-At the end of PHI2 the Cc selects open first, while the loop still holds the summing nodes. The two tops of each Cc pair are then shorted (PS) while the four bottoms are still shorted, and only then does PHI2I open the bottoms. Each pair's total charge is the same in every code, so the short leaves every half with the same charge whatever the code and the summing-node offset, and the next PHI1 draws the same charge from REFP and REFN. Both orders are held by logic: PS closes only when every select is sensed open and PHI2I is still high, and PHI2I falls only two delay gates after PS has closed.
-
-The reference switches have their own phase, PHI1R, from their own buffers. On a shared PHI1D line the input switches' channel charge, which follows the input, bent the edge, and the share of the reference switches' injection that went back into REFP followed the input (about 0.4% of the draw). The comparators are clocked from PHI1E, so their kickback reaches the inputs only after the top plates hold the sampled charge.
-
-The comparator thresholds come from a ladder between REFP_SET and REFN_SET, so the tap common mode equals the input common mode at every supply. Each reference follower takes its gate from a replica a fortieth (REFP) or a twentieth (REFN) of its size, so each set pin carries a few microamperes.
-
 ## Documents
 
+- `doc/datasheet.md`: the user guide of the stage, with its pins, operating conditions, characteristics over the corners, curves, wake-up sequence and the changes from the published method.
 - `doc/blocks.md`: ports, switch phases and code logic.
 - `doc/design_review.rst`: the review of the plan, with the run that covers each case.
 - `doc/failures.md`: design failures met so far, with cause and fix.
