@@ -134,9 +134,9 @@ module wake_sequencer_tb;
         return low + ($unsigned($random(seed)) % (high - low + 1));
     endfunction
 
-    function automatic real pick_offset(int phase, bit edge_only);
+    function automatic real pick_offset(int phase, bit nearest);
         real spread;
-        spread = edge_only ? 0.0 : pick(0, 999) / 1000.0;
+        spread = nearest ? 0.0 : pick(0, 999) / 1000.0;
         case (phase)
             0: return GUARD + spread;
             1: return GUARD + 1.0 + pick(0, 1000) / 1000.0 * (HIGH - 2.0 * GUARD - 2.0);
