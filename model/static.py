@@ -77,8 +77,8 @@ def residue(p, vin, code=None, held=None, compensated=True, draw=None):
         outn = ((cn["cs"] + cn["cf"]) * vinn - cn["cs"] * level_n) / cn["cf"]
 
     # Apply the loop gain and the OTA offset, which the summing nodes carry in amplification
-    output = (outp - outn) * loop_gain_factor(p, compensated)
-    return output + p.ota.offset_v / feedback_factor(p, compensated)
+    output = outp - outn + p.ota.offset_v / feedback_factor(p, compensated)
+    return output * loop_gain_factor(p, compensated)
 
 
 def gain_errors(p, compensated=True):
