@@ -45,12 +45,20 @@ def main(argv=None):
     except ValueError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
-    caps = p.capacitors
-    from_caps = caps.cf / (caps.cs + caps.cf + caps.cc + caps.c_sum)
-    progress(f"feedback factor {p.ota.beta:.3f} from the run, {from_caps:.3f} from the capacitors and c_sum")
+    capacitors = p.capacitors
+    from_capacitors = capacitors.cf / (capacitors.cs + capacitors.cf + capacitors.cc + capacitors.c_sum)
+    progress(f"feedback factor {p.ota.beta:.3f} from the run, {from_capacitors:.3f} from the capacitors and c_sum")
 
     # Reference droop and spread
     progress("reference droop at the start of sampling and spread over a ramp, with and without Cc")
+    step_refp, step_refn = reference.droops(p, 0, "sample")
+    for name, step in (("REFP", step_refp), ("REFN", step_refn)):
+        follower = getattr(p, name.lower())
+        tau = reference.time_constant(follower, p.capacitors.cc)
+        needed = reference.min_slew_rate(step, tau)
+        kind = "exponential" if reference.slew_rate(follower, p.capacitors.cc) >= needed else "slewing first"
+        progress(f"{name} moves {step * 1e3:+.3g} mV, tau {tau * 1e9:.3g} ns, SR_min {needed / 1e6:.3g} V/us, "
+                 f"recovery {kind}")
     figure("peak_droop_mv", reference.peak_droop(p) * 1e3)
     figure("spread_mv", reference.spread(p) * 1e3)
     figure("conventional_spread_mv", reference.spread(p, compensated=False) * 1e3)

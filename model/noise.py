@@ -14,17 +14,17 @@ def ktc(p):
     When the top-plate switch opens, each summing node keeps a noise charge of sqrt(kT C) with C the
     whole node (Cf over beta). Amplification moves it onto Cf, and the stage gain of 2 refers it back.
     """
-    caps = p.capacitors
-    node = caps.cf / p.ota.beta
-    gain = (caps.cs + caps.cf) / caps.cf
-    per_side = math.sqrt(BOLTZMANN * TEMPERATURE * node) / caps.cf / gain
+    capacitors = p.capacitors
+    node = capacitors.cf / p.ota.beta
+    gain = (capacitors.cs + capacitors.cf) / capacitors.cf
+    per_side = math.sqrt(BOLTZMANN * TEMPERATURE * node) / capacitors.cf / gain
     return math.sqrt(2) * per_side
 
 
 def ota(p):
     """OTA noise integrated at the differential output, referred to the input by the stage gain."""
-    caps = p.capacitors
-    return math.sqrt(p.ota.noise_v2) * caps.cf / (caps.cs + caps.cf)
+    capacitors = p.capacitors
+    return math.sqrt(p.ota.noise_v2) * capacitors.cf / (capacitors.cs + capacitors.cf)
 
 
 def reference(p):
@@ -33,9 +33,9 @@ def reference(p):
     Mok et al., Section III-B, treat the reference noise as wholly input-referred for the same reason.
     The followers' output noise comes from .noise, with no periodic analysis, so this is an estimate.
     """
-    caps = p.capacitors
+    capacitors = p.capacitors
     held = math.sqrt(p.refp.noise_v2 + p.refn.noise_v2)
-    return held * (caps.cc / caps.cf) * caps.cf / (caps.cs + caps.cf)
+    return held * (capacitors.cc / capacitors.cf) * capacitors.cf / (capacitors.cs + capacitors.cf)
 
 
 def input_referred(p):

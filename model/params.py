@@ -76,7 +76,7 @@ SECTIONS = {
     "mismatch": Mismatch,
 }
 
-# Keys that may be zero or negative; every other value must be above zero
+# Values allowed at zero or below
 MAY_BE_ZERO = {"noise_v2", "cap_sigma", "edge", "c_sum"}
 MAY_BE_NEGATIVE = {"offset_v"}
 INTEGERS = {"seed"}
@@ -159,6 +159,16 @@ def load(path):
 def to_dict(params):
     """Nested dict of params, in the layout of the TOML file."""
     return dataclasses.asdict(params)
+
+
+def dumps(params):
+    """TOML text of params, which load() reads back unchanged."""
+    lines = []
+    for section, values in to_dict(params).items():
+        lines.append(f"[{section}]")
+        lines.extend(f"{key} = {value!r}" for key, value in values.items())
+        lines.append("")
+    return "\n".join(lines)
 
 
 def update(params, **sections):

@@ -49,7 +49,7 @@ def convert(p, vin, compensated=True, rng=None, with_noise=True):
     rng = np.random.default_rng([p.mismatch.seed, 1]) if rng is None else rng
     vin = np.asarray(vin, dtype=float)
 
-    # Track the references; the residue sees the level held at the end of its own phase
+    # Track the references, held at the end of sampling with Cc and of amplification without
     track = reference.track(p, vin, compensated)
     phase = "sample" if compensated else "amplify"
     held = (track[f"refp_{phase}"], track[f"refn_{phase}"])
@@ -58,7 +58,7 @@ def convert(p, vin, compensated=True, rng=None, with_noise=True):
     # Form the static residue with mismatch, loop gain and offset
     ideal_residue = static.residue(p, vin, code, held, compensated)
 
-    # Add kT/C and OTA noise at the output, and the reference noise held on Cc by code
+    # Add sampled, OTA and reference noise
     parts = noise.input_referred(p)
     sampled = math.hypot(parts["ktc"], parts["ota"]) if with_noise else 0.0
     held_noise = math.sqrt(p.refp.noise_v2 + p.refn.noise_v2) if with_noise else 0.0
@@ -66,12 +66,13 @@ def convert(p, vin, compensated=True, rng=None, with_noise=True):
     noisy = ideal_residue + 2 * sampled * rng.standard_normal(len(vin))
     noisy = noisy + code * gain * held_noise * rng.standard_normal(len(vin))
 
-    # Leave the settling error of a step from the shorted outputs
+    # Subtract the settling error of a step from the shorted outputs
     steps, errors = settling.error_table(p)
     left = np.interp(noisy, steps, errors) * reference.full_scale(p)
     output = noisy - left
 
-    # Resolve the residue with the later stages, which share the mean reference level
+    # Resolve the residue in the later stages
+    # They share the references, so their full scale is the mean held level and only its spread is an error.
     held_vref = held[0] - held[1]
     vref = float(np.mean(held_vref))
     estimate = (code * vref + back_end(output, vref)) / 2

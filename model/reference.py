@@ -44,24 +44,24 @@ def loads(p, code, phase, compensated=True, vin=0.0, refp=None, refn=None):
     the levels held at the end of the previous sampling phase (nominal when not given).
     """
     check(code, phase)
-    caps, ref = p.capacitors, p.reference
+    capacitors, ref = p.capacitors, p.reference
     refp = ref.vrefp if refp is None else refp
     refn = ref.vrefn if refn is None else refn
 
-    # Constant charging: the Cc bottoms join the references in every sampling phase
+    # Draw through Cc in every sampling phase
     if compensated:
         if phase == "amplify":
             return (0.0, 0.0), (0.0, 0.0)
         middle = (refp + refn) / 2
-        return (caps.cc, middle), (caps.cc, middle)
+        return (capacitors.cc, middle), (capacitors.cc, middle)
 
-    # Conventional: the Cs bottoms take the reference by code in amplification
+    # Draw through Cs by code in amplification, without Cc
     if phase == "sample" or code == 0:
         return (0.0, 0.0), (0.0, 0.0)
     vinp, vinn = ref.vcm + vin / 2, ref.vcm - vin / 2
     if code == 1:
-        return (caps.cs, vinp), (caps.cs, vinn)
-    return (caps.cs, vinn), (caps.cs, vinp)
+        return (capacitors.cs, vinp), (capacitors.cs, vinn)
+    return (capacitors.cs, vinn), (capacitors.cs, vinp)
 
 
 def charge_drawn(p, code, phase, compensated=True, vin=0.0):

@@ -58,26 +58,32 @@ def slew_end(p, target):
 
 
 def output_at(p, target, time):
-    """Differential output at time after the start of amplification, for a residue step to target."""
+    """Differential output at time (s, scalar or array) after the start of amplification, for a residue step to target."""
+    times = np.asarray(time, dtype=float)
     size = abs(target)
     if size == 0:
-        return 0.0
+        return np.zeros_like(times)[()]
     omega_u, omega_2 = poles(p)
+    rate = p.ota.slew_v_per_s
     t1, first, out = slew_end(p, size)
-    if time <= t1:
-        # Use the slewing ramp before its end
-        if math.isinf(omega_2):
-            return math.copysign(p.ota.slew_v_per_s * time, target)
-        rate = p.ota.slew_v_per_s
-        return math.copysign(rate * (time - (1 - math.exp(-omega_2 * time)) / omega_2), target)
+    result = np.empty_like(times, dtype=float)
+    slewing = times <= t1
+    later = times[~slewing] - t1
+
+    # Use the slewing ramp before its end
+    if math.isinf(omega_2):
+        result[slewing] = rate * times[slewing]
+    else:
+        result[slewing] = rate * (times[slewing] - (1 - np.exp(-omega_2 * times[slewing])) / omega_2)
 
     # Settle linearly from the state at the end of slewing
     if math.isinf(omega_2):
-        return math.copysign(size - (size - out) * math.exp(-omega_u * (time - t1)), target)
-    system = np.array([[0.0, -omega_u], [omega_2, -omega_2]])
-    state = np.array([first - size, out - size])
-    state = expm(system * (time - t1)) @ state
-    return math.copysign(size + state[1], target)
+        result[~slewing] = size - (size - out) * np.exp(-omega_u * later)
+    else:
+        system = np.array([[0.0, -omega_u], [omega_2, -omega_2]])
+        state = np.array([first - size, out - size])
+        result[~slewing] = size + (expm(system * later[:, None, None]) @ state)[:, 1]
+    return math.copysign(1, target) * result[()]
 
 
 def error(p, step):
@@ -85,7 +91,7 @@ def error(p, step):
     differential output step; positive when the output falls short. Accepts an array of steps."""
     steps = np.asarray(step, dtype=float)
     window = settling_window(p)
-    left = np.vectorize(lambda value: value - output_at(p, value, window), otypes=[float])(steps)
+    left = np.vectorize(lambda value: value - float(output_at(p, value, window)), otypes=[float])(steps)
     result = left / full_scale(p)
     return float(result) if result.ndim == 0 else result
 
@@ -96,17 +102,15 @@ def error_table(p, points=TABLE_POINTS):
     return steps, error(p, steps)
 
 
-def settling_time(p, step, tolerance):
-    """Last time at which the output is off by more than tolerance (a fraction of the step)."""
+def settling_time(p, step, tolerance, points=2001):
+    """Time after which the output stays within tolerance (a fraction of the step) of its final value."""
     size = abs(step)
-    window = 20 * settling_window(p)
-    times = np.linspace(0, window, 20001)
-    outputs = np.array([output_at(p, size, time) for time in times])
-    outside = np.nonzero(np.abs(outputs - size) > tolerance * size)[0]
+    times = np.linspace(0, 20 * settling_window(p), points)
+    outside = np.nonzero(np.abs(output_at(p, size, times) - size) > tolerance * size)[0]
     if len(outside) == 0:
         return 0.0
-    if outside[-1] == len(times) - 1:
-        return math.inf
     index = outside[-1]
+    if index == len(times) - 1:
+        return math.inf
     return float(brentq(lambda time: abs(output_at(p, size, time) - size) - tolerance * size,
-                        times[index], times[index + 1]))
+                        times[index], times[index + 1], xtol=1e-15))

@@ -14,9 +14,9 @@ def capacitor_draw(p):
     The relative sigma scales with one over the square root of the area, so each half of Cc
     has sqrt(2) times the sigma of a 0.5 pF capacitor.
     """
-    caps = p.capacitors
+    capacitors = p.capacitors
     rng = np.random.default_rng(p.mismatch.seed)
-    nominal = {"cs": caps.cs, "cf": caps.cf, "cc_a": caps.cc / 2, "cc_b": caps.cc / 2}
+    nominal = {"cs": capacitors.cs, "cf": capacitors.cf, "cc_a": capacitors.cc / 2, "cc_b": capacitors.cc / 2}
     draw = {}
     for side in SIDES:
         draw[side] = {}
@@ -50,8 +50,8 @@ def residue(p, vin, code=None, held=None, compensated=True, draw=None):
     refp, refn = (ref.vrefp, ref.vrefn) if held is None else held
     refp = np.asarray(refp, dtype=float) - ref.vcm
     refn = np.asarray(refn, dtype=float) - ref.vcm
-    caps = capacitor_draw(p) if draw is None else draw
-    cp, cn = caps["p"], caps["n"]
+    capacitors = capacitor_draw(p) if draw is None else draw
+    cp, cn = capacitors["p"], capacitors["n"]
     vinp, vinn = vin / 2, -vin / 2
 
     # Short the two Cs bottoms
@@ -76,7 +76,7 @@ def residue(p, vin, code=None, held=None, compensated=True, draw=None):
         outp = ((cp["cs"] + cp["cf"]) * vinp - cp["cs"] * level_p) / cp["cf"]
         outn = ((cn["cs"] + cn["cf"]) * vinn - cn["cs"] * level_n) / cn["cf"]
 
-    # Apply the loop gain and the OTA offset, which the summing nodes carry in amplification
+    # Add the OTA offset and apply the loop gain
     output = outp - outn + p.ota.offset_v / feedback_factor(p, compensated)
     return output * loop_gain_factor(p, compensated)
 

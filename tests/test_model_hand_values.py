@@ -102,3 +102,11 @@ def test_bad_code_or_phase_fails():
         reference.charge_drawn(p, 2, "sample")
     with pytest.raises(ValueError):
         reference.charge_drawn(p, 1, "hold")
+
+
+@pytest.mark.parametrize("case", HAND_VALUES["settling_time"], ids=lambda case: f"{case['ota']['phase_margin_deg']}deg")
+def test_settling_time(case):
+    p = case_params(case)
+    time = settling.settling_time(p, case["step"], case["tolerance"])
+    print(f"settled to {case['tolerance'] * 100:g}% in {time * 1e9:.2f} ns")
+    assert close(time, case["time"])

@@ -87,3 +87,10 @@ def test_update_checks_its_values():
     assert params.update(p, ota={"dc_gain": 1e3}).ota.dc_gain == 1e3
     with pytest.raises(ValueError, match="ota.gain"):
         params.update(p, ota={"gain": 1e3})
+
+
+def test_written_file_reads_back(tmp_path):
+    p = params.load(TYPICAL)
+    path = tmp_path / "written.toml"
+    path.write_text(params.dumps(p))
+    assert params.load(path) == p

@@ -181,3 +181,26 @@ ota = { crossover_hz = 20e6, phase_margin_deg = 60.0, slew_v_per_s = 1e12 }
 timing = { phase = 21e-9, edge = 1e-9 }
 step = 0.8
 error = -0.03932
+
+# Settling time to 0.2% of a 0.8 V step, two poles, no slewing, at the slow loop bandwidth
+# beta omega_t = 2 pi x 110 MHz / 3 = 230.38 Mrad/s is omega_u. At 55 degrees the second pole sits at
+# omega_u sin 55 tan 55 = 1.170 omega_u and the crossover at omega_u sin 55, 30.04 MHz.
+# omega_n = 249.18 Mrad/s, zeta = 0.5408, omega_d = 209.60 Mrad/s. At 47.4 ns the error is
+# exp(-6.3876) (cos 9.9351 + 0.6429 sin 9.9351) = 0.0016823 x (-0.8726 - 0.3140) = -0.19963%,
+# its last crossing of the 0.2% band.
+[[settling_time]]
+parameters = "model_typical.toml"
+ota = { crossover_hz = 30.036e6, phase_margin_deg = 55.0, slew_v_per_s = 1e12 }
+step = 0.8
+tolerance = 2e-3
+time = 47.4e-9
+
+# The same at 65 degrees: second pole 1.944 omega_u, crossover omega_u sin 65 = 33.23 MHz,
+# omega_n = 321.18 Mrad/s, zeta = 0.6971, omega_d = 230.29 Mrad/s. At 28.9 ns the error is
+# exp(-6.4703) (cos 6.6554 + 0.9722 sin 6.6554) = 0.0015488 x (0.9315 + 0.3536) = 0.19904%.
+[[settling_time]]
+parameters = "model_typical.toml"
+ota = { crossover_hz = 33.231e6, phase_margin_deg = 65.0, slew_v_per_s = 1e12 }
+step = 0.8
+tolerance = 2e-3
+time = 28.9e-9
