@@ -56,14 +56,14 @@ def convert(p, vin, compensated=True, rng=None, with_noise=True):
     code = track["code"]
 
     # Form the static residue with mismatch, loop gain and offset
-    ideal_residue = static.residue(p, vin, code, held, compensated)
+    settled = static.residue(p, vin, code, held, compensated)
 
     # Add sampled, OTA and reference noise
     parts = noise.input_referred(p)
     sampled = math.hypot(parts["ktc"], parts["ota"]) if with_noise else 0.0
     held_noise = math.sqrt(p.refp.noise_v2 + p.refn.noise_v2) if with_noise else 0.0
     gain = p.capacitors.cc / p.capacitors.cf if compensated else p.capacitors.cs / p.capacitors.cf
-    noisy = ideal_residue + 2 * sampled * rng.standard_normal(len(vin))
+    noisy = settled + 2 * sampled * rng.standard_normal(len(vin))
     noisy = noisy + code * gain * held_noise * rng.standard_normal(len(vin))
 
     # Subtract the settling error of a step from the shorted outputs

@@ -4,7 +4,8 @@ import numpy as np
 
 from .reference import decide, vref
 
-UNIT = 0.5e-12
+# Capacitance at which the relative sigma is mismatch.cap_sigma
+SIGMA_REFERENCE = 0.5e-12
 SIDES = ("p", "n")
 
 
@@ -21,7 +22,7 @@ def capacitor_draw(p):
     for side in SIDES:
         draw[side] = {}
         for name, value in nominal.items():
-            sigma = p.mismatch.cap_sigma * np.sqrt(UNIT / value)
+            sigma = p.mismatch.cap_sigma * np.sqrt(SIGMA_REFERENCE / value)
             draw[side][name] = value * (1 + sigma * rng.standard_normal())
     return draw
 
