@@ -97,8 +97,8 @@ def error(p, step):
 
 
 def error_table(p, points=TABLE_POINTS):
-    """Settling error on a grid of steps over twice the reference, for interpolation."""
-    steps = np.linspace(-2 * full_scale(p) / 2, 2 * full_scale(p) / 2, points)
+    """Settling error on a grid of steps from minus to plus the full scale, for interpolation."""
+    steps = np.linspace(-full_scale(p), full_scale(p), points)
     return steps, error(p, steps)
 
 

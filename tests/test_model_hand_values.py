@@ -1,6 +1,5 @@
 """Stage model against hand-worked values"""
 
-import math
 import tomllib
 from pathlib import Path
 
