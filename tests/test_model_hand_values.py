@@ -107,5 +107,7 @@ def test_bad_code_or_phase_fails():
 def test_settling_time(case):
     p = case_params(case)
     time = settling.settling_time(p, case["step"], case["tolerance"])
-    print(f"settled to {case['tolerance'] * 100:g}% in {time * 1e9:.2f} ns")
+    _, zeta = settling.damping(p)
+    print(f"zeta {zeta:.4f}, settled to {case['tolerance'] * 100:g}% in {time * 1e9:.2f} ns")
+    assert close(zeta, case["zeta"])
     assert close(time, case["time"])

@@ -194,6 +194,7 @@ ota = { crossover_hz = 30.036e6, phase_margin_deg = 55.0, slew_v_per_s = 1e12 }
 step = 0.8
 tolerance = 2e-3
 time = 47.4e-9
+zeta = 0.5408
 
 # The same at 65 degrees: second pole 1.944 omega_u, crossover omega_u sin 65 = 33.23 MHz,
 # omega_n = 321.18 Mrad/s, zeta = 0.6971, omega_d = 230.29 Mrad/s. At 28.9 ns the error is
@@ -204,3 +205,4 @@ ota = { crossover_hz = 33.231e6, phase_margin_deg = 65.0, slew_v_per_s = 1e12 }
 step = 0.8
 tolerance = 2e-3
 time = 28.9e-9
+zeta = 0.6971
