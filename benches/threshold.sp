@@ -9,9 +9,11 @@ fermdac MDAC: decisions at the comparator trip points
 VVDD vdd 0 {vdd}
 VVDDB vddb 0 {vdd}
 
-* one conversion from the operating point: decision at 48 ns, residue at 98 ns
-VPHI1 phi1_src 0 PULSE({vdd} 0 47.5n 1n 1n 1u 2u)
-VPHI2 phi2_src 0 PULSE(0 {vdd} 50.5n 1n 1n 46n 2u)
+* one conversion from the operating point: decision at 13 ns, residue at 63 ns
+* The operating point is the settled sampling state, so PHI1 falls 12.5 ns in rather than 47.5 ns;
+* at tt both gave the same trip points and residue error, and the shorter run takes about 10% less time.
+VPHI1 phi1_src 0 PULSE({vdd} 0 12.5n 1n 1n 1u 2u)
+VPHI2 phi2_src 0 PULSE(0 {vdd} 15.5n 1n 1n 46n 2u)
 VINP inp_src 0 {0.9+vin/2}
 VINN inn_src 0 {0.9-vin/2}
 
@@ -41,9 +43,9 @@ while side < 2
     let middle = (low + high)/2
     alterparam vin = $&middle
     reset
-    tran 0.5n 53n
-    meas tran x_high find v(xdut.dh) at=52.5n
-    meas tran x_low find v(xdut.dl) at=52.5n
+    tran 0.5n 18n
+    meas tran x_high find v(xdut.dh) at=17.5n
+    meas tran x_low find v(xdut.dl) at=17.5n
     set high_now = "$&x_high"
     set low_now = "$&x_low"
     setplot const
@@ -86,15 +88,15 @@ while side < 2
     let level = trip[side] + offsets[index]
     alterparam vin = $&level
     reset
-    tran 0.5n 112n
+    tran 0.5n 77n
     let vin_d = v(inp) - v(inn)
     let vout_d = v(outp) - v(outn)
     let vref_d = v(refp) - v(refn)
-    meas tran x_d1 find v(d1) at=110n
-    meas tran x_d0 find v(d0) at=110n
-    meas tran x_vin find vin_d at=47n
-    meas tran x_vref find vref_d at=47n
-    meas tran x_res find vout_d at=97.5n
+    meas tran x_d1 find v(d1) at=75n
+    meas tran x_d0 find v(d0) at=75n
+    meas tran x_vin find vin_d at=12n
+    meas tran x_vref find vref_d at=12n
+    meas tran x_res find vout_d at=62.5n
     let m = (x_d1 gt 0.9) - (x_d1 lt 0.9)*(x_d0 lt 0.9)
     let error = abs(x_res - 2*x_vin + m*x_vref)/1.6*100
     set error_now = "$&error"

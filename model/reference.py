@@ -209,3 +209,48 @@ def spreads(p, compensated=True, conversions=CONVERSIONS):
 def spread(p, compensated=True, conversions=CONVERSIONS):
     """REFP - REFN end-of-phase spread across codes -1, 0 and +1 over a ramp, the larger of the two phases."""
     return max(spreads(p, compensated, conversions).values())
+
+
+def waveform(p, vin, compensated=True, step=0.5e-9, warmup=WARMUP):
+    """REFP and REFN against time through a sequence of conversions, for a plot.
+
+    Returns (time, refp, refn) arrays, sampled every step through each phase and its gap, after
+    warmup conversions of the first input.
+    """
+    vin = np.atleast_1d(np.asarray(vin, dtype=float))
+    codes = decide(p, vin)
+    ref, timing = p.reference, p.timing
+    gap = timing.period / 2 - timing.phase
+    offsets = np.arange(0.0, timing.phase + gap, step)
+    in_phase = offsets <= timing.phase
+    ideal = {"refp": ref.vrefp, "refn": ref.vrefn}
+    followers = {"refp": p.refp, "refn": p.refn}
+    level = dict(ideal)
+    held = (ref.vrefp, ref.vrefn)
+    traces = {name: [] for name in ideal}
+
+    # Share each phase's load, then follow the recovery through the phase and the gap
+    order = np.concatenate([np.zeros(warmup, dtype=int), np.arange(len(vin))])
+    for count, index in enumerate(order):
+        for phase in PHASES:
+            pair = loads(p, int(codes[index]), phase, compensated, vin[index], *held)
+            ends = {}
+            for name, (c_eq, v_start) in zip(ideal, pair):
+                follower = followers[name]
+                if c_eq:
+                    level[name] = (follower.c_dec * level[name] + c_eq * v_start) / (follower.c_dec + c_eq)
+                loaded = (time_constant(follower, c_eq), slew_rate(follower, c_eq))
+                free = (time_constant(follower), slew_rate(follower))
+                drop = level[name] - ideal[name]
+                end = recovered(drop, *loaded, timing.phase)
+                left = np.where(in_phase, recovery(drop, *loaded, offsets),
+                                recovery(end, *free, offsets - timing.phase))
+                ends[name] = ideal[name] + end
+                level[name] = ideal[name] + recovered(end, *free, gap)
+                if count >= warmup:
+                    traces[name].append(ideal[name] + left)
+            if phase == "sample":
+                held = (ends["refp"], ends["refn"])
+    steps = len(traces["refp"])
+    time = np.concatenate([offsets + k * (timing.phase + gap) for k in range(steps)])
+    return time, np.concatenate(traces["refp"]), np.concatenate(traces["refn"])

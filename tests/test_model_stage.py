@@ -151,3 +151,18 @@ def test_command_fails_on_bad_file(tmp_path, capsys):
     path.write_text("[ota]\nbeta = 0.27\n")
     assert command.main([str(path)]) == 1
     assert "missing key" in capsys.readouterr().err
+
+
+# follow the references through time for the datasheet plot
+@pytest.mark.parametrize("compensated", [True, False])
+def test_waveform_ends_each_phase_where_the_tracker_does(typical, compensated):
+    slow = params.update(typical, refp={"rout_ohm": 2000.0}, refn={"rout_ohm": 1500.0})
+    inputs = np.array([-0.6, 0.1, 0.5, -0.1])
+    time, refp, refn = reference.waveform(slow, inputs, compensated, step=0.5e-9)
+    record = reference.track(slow, inputs, compensated)
+    period = slow.timing.period
+    for index in range(len(inputs)):
+        for offset, phase in ((0.0, "sample"), (period / 2, "amplify")):
+            at = np.argmin(np.abs(time - (index * period + offset + slow.timing.phase)))
+            assert refp[at] == pytest.approx(record[f"refp_{phase}"][index], abs=1e-7)
+            assert refn[at] == pytest.approx(record[f"refn_{phase}"][index], abs=1e-7)

@@ -26,7 +26,8 @@ The MDAC core (OTA, common-mode feedback, capacitor array and its switches) is d
 | phase_gen | circuits/phase_gen.spice | schematic | phase_gen | select_overlap, select_before_valid, pair_short_*, phase_code |
 | refbuf_p, refbuf_n, vcm_divider | circuits/refbuf_p.spice, refbuf_n.spice, vcm_divider.spice | schematic | ref_loop | refp_phase_margin, refn_phase_margin, follower_gate_room, follower_saturation |
 | bias_cgm | circuits/bias_cgm.spice | schematic | bias_start | bias_startup |
-| wake_sequencer | rtl/wake_sequencer.sv | synthesised to sky130_fd_sc_hd | stage | ready_time |
+| wake_sequencer | rtl/wake_sequencer.sv, tb/, flow/ | RTL and gate netlist in Icarus, synthesised to sky130_fd_sc_hd for the stage, routed by OpenROAD | logic, flow, stage | logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations, ready_time |
+| model | model/, model/bench.py, benches/model/ | Python model, parameters from block runs on the extracted core and the schematics | model | model_agreement, model_droop, model_droop_agreement, model_enob |
 | switches | the core's switch sizes with their drivers | schematic | switches | switch_time_constant |
 
 ## Results

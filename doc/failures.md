@@ -112,6 +112,12 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 
 **Wrong residue under KLU at 1 mV from a trip point (threshold, ss_cold).** With the KLU solver, the case 1 mV below the low trip point gave a residue of -0.225 V with m = -1, where +0.401 V is right, and PHI2I rose 1.1 ns before PHI2 itself; the default solver gives +0.400 V and PHI2I after PHI2. The threshold, trip and settling benches, whose cases sit near a decision, keep the default solver. KLU stays in the mdac bench, whose inputs sit at least 0.15 V from a nominal threshold and whose figures at tt matched those of the default solver with a 1 ns step to 0.01%, and in the stage bench, whose ramp passes no nearer than 36 mV.
 
+## Sequencer bench
+
+**Synchroniser race in the gate-level bench.** With zero-delay cell models the two synchroniser flip-flops of the gate netlist sampled at the same edge, so EN crossed both in one PHI1 cycle and the bench counted mismatches that the circuit does not have. The gate runs now use unit-delay registers, check 2 ns after each event and keep EN 3 ns from every PHI1 edge.
+
+**False unknown outputs in the reset test.** Icarus reported $isunknown of the three outputs taken together as unknown while each output was known. The test now adds up $isunknown of each output separately.
+
 ## Open
 
 **Stage bench run time.** The stage bench takes longer than the 10 minutes a corner that the budget allows on one thread. Four attempts were made. Ending the dwell 10 conversions after READY and cutting the ramp to 24 conversions took the run from 5.25 to 4.75 us of simulated time. Solving with KLU took about a quarter off the CPU time of the first cut's circuit. A 5 ns step limit between clock edges took a little more, because about three quarters of the time points lie within 2.5 ns of a PHI1 or PHI2 edge. Together they cut the first cut's run by 20%, and the scaled replicas (about 190 more device instances) and the drawn core's separate fingers added it back: about 19 minutes at tt on the schematic. A looser truncation tolerance (trtol = 20) saved a quarter more but tripled the numerical floor of the spread, so it was not kept. The fourth attempt repeated each follower unit with m, which took about 210 device instances out of the stage, and cut the ramp to 16 conversions, 3.95 us in all: 18.5 to 20.5 minutes a corner in the whole sign-off run of 855deb1, where eight runs shared eight cores, against 24 to 34 minutes before. A profile of four MDAC conversions at tt shows where the rest goes: 70% of the time is spent evaluating the devices, 380 of the about 700 transistors of the mdac bench sit in the phase generator's standard cells, and each time point costs about 30 ms. The bench has a 70-minute allowance, and the README gives the run time of each corner.
