@@ -479,6 +479,7 @@ def run():
     beta = ota["beta"]
     values = {
         "capacitors.cs": cs, "capacitors.cf": cf, "capacitors.cc": cc,
+        # The summing-node parasitic is what the feedback factor leaves over the capacitor sums
         "capacitors.c_sum": cf / beta - (cs + cf + cc),
         "capacitors.c_load": ota["c_load"],
         "reference.vrefp": tran["vrefp"], "reference.vrefn": tran["vrefn"], "reference.vcm": tran["vcm"],
