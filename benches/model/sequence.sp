@@ -74,7 +74,10 @@ Xd0_load d0 0 0 vddb vddb d0_y sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save phi1 phi2 inp inn outp outn refp refn vcm d1 d0 ib_ota
-tran 0.5n 910n 0 2n
+
+* Let the step grow to 5 ns between clock edges. Against 2 ns it takes a minute off the run at tt
+* and moves the spread by 0.004 mV and the droop by 0.006 mV.
+tran 0.5n 910n 0 5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
