@@ -141,7 +141,7 @@ def mim_capacitors(cells, top):
     def walk(name, nets, prefix, count):
         ports, lines = cells[name]
         for line in lines:
-            if not line[0] in "xX":
+            if line[0] not in "xX":
                 continue
             nodes, model, parameters = instance(line)
             local = [nets.get(node, f"{prefix}{node}") for node in nodes]
