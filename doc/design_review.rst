@@ -95,8 +95,8 @@ the later figures of cases 17 to 19, quote the whole sign-off run of commit 855d
        the time to 0.05% of the step.
      - ota_loop, settling
      - ota_loop: 84.8, 88.4 and 83.5 degrees at tt, ss_cold and ff_hot. settling at tt:
-       0.013% error after 47 ns, 0.05% reached 22.5 ns into PHI2. The model test of the
-       two-pole settling time is not built yet.
+       0.013% error after 47 ns, 0.05% reached 22.5 ns into PHI2. The model's tests check
+       its two-pole settling time against hand values at 55 and 65 degrees (47.4 and 28.9 ns).
    * - 8
      - With an unloaded drain node the REFP follower has about 38 degrees of phase margin at
        ss_cold with 20 pF.

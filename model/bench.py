@@ -369,8 +369,8 @@ def params_text(values, seed):
         ("reference", ["vrefp", "vrefn", "vcm"]),
         ("timing", ["period", "phase", "edge"]),
         ("ota", ["dc_gain", "beta", "crossover_hz", "phase_margin_deg", "slew_v_per_s", "noise_v2", "offset_v"]),
-        ("refp", ["rout_ohm", "c_dec", "slew_a", "noise_v2"]),
-        ("refn", ["rout_ohm", "c_dec", "slew_a", "noise_v2"]),
+        ("refp", ["rout_ohm", "loop_hz", "c_dec", "slew_a", "noise_v2"]),
+        ("refn", ["rout_ohm", "loop_hz", "c_dec", "slew_a", "noise_v2"]),
     ]
     lines = []
     for section, keys in sections:
@@ -455,7 +455,7 @@ def run():
                                         "phase_margin_deg", "beta_code0", "beta", "offset_v", "c_load", "noise_v2",
                                         "slew_fall_v_per_s", "slew_rise_v_per_s"], "ota deck")
     refs_log, refs_seconds = run_deck("refs", refs_deck(header, netlist, sizes), folder)
-    ref_names = ["rout_ohm", "noise_v2", "slew_a", "z_peak_ohm", "c_hf", "droop_mv", "recovery_ns"]
+    ref_names = ["rout_ohm", "unity_mhz", "noise_v2", "slew_a", "z_peak_ohm", "c_hf", "droop_mv", "recovery_ns"]
     refs = require(figures_of(refs_log), [f"{side}_{name}" for side in ("refp", "refn") for name in ref_names]
                    + [f"cap{index}" for index in range(len(sizes))], "refs deck")
     unit = {size: refs[f"cap{index}"] for index, size in enumerate(sizes)}
@@ -492,6 +492,7 @@ def run():
     }
     for side in ("refp", "refn"):
         values[f"{side}.rout_ohm"] = refs[f"{side}_rout_ohm"]
+        values[f"{side}.loop_hz"] = refs[f"{side}_unity_mhz"] * 1e6
         values[f"{side}.c_dec"] = capacitance(groups[side], unit)
         values[f"{side}.slew_a"] = refs[f"{side}_slew_a"]
         values[f"{side}.noise_v2"] = refs[f"{side}_noise_v2"]
@@ -535,6 +536,7 @@ def run():
     report("ota_noise_uv_rms", math.sqrt(ota["noise_v2"]) * 1e6)
     for side in ("refp", "refn"):
         report(f"{side}_rout_ohm", refs[f"{side}_rout_ohm"])
+        report(f"{side}_loop_mhz", refs[f"{side}_unity_mhz"])
         report(f"{side}_z_peak_ohm", refs[f"{side}_z_peak_ohm"])
         report(f"{side}_c_dec_pf", values[f"{side}.c_dec"] * 1e12)
         report(f"{side}_c_hf_pf", refs[f"{side}_c_hf"] * 1e12)

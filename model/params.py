@@ -44,6 +44,7 @@ class Ota:
 @dataclass(frozen=True)
 class Follower:
     rout_ohm: float
+    loop_hz: float
     c_dec: float
     slew_a: float
     noise_v2: float

@@ -105,8 +105,13 @@ def peak_droop(p, compensated=True):
 
 
 def time_constant(follower, c_eq=0.0):
-    """Recovery time constant of a follower with c_eq switched onto its decoupling."""
-    return follower.rout_ohm * (follower.c_dec + c_eq)
+    """Recovery time constant of a follower with c_eq switched onto its decoupling.
+
+    The follower's loop answers only within its own bandwidth, whose crossover plays the part of
+    beta GBW in the paper's tau, and its output resistance then charges the decoupling. The two
+    time constants add, so a smaller decoupling never recovers faster than the loop.
+    """
+    return follower.rout_ohm * (follower.c_dec + c_eq) + 1 / (2 * math.pi * follower.loop_hz)
 
 
 def slew_rate(follower, c_eq=0.0):

@@ -7,13 +7,14 @@ from . import reference
 
 
 def scaled(p, c_dec, current_scale):
-    """Both followers with c_dec of decoupling and their current scaled: rout over it, slew current times it."""
+    """Both followers with c_dec of decoupling and their current scaled: rout over it, loop bandwidth and slew current times it."""
     changes = {}
     for name in ("refp", "refn"):
         follower = getattr(p, name)
         changes[name] = {
             "c_dec": float(c_dec),
             "rout_ohm": follower.rout_ohm / current_scale,
+            "loop_hz": follower.loop_hz * current_scale,
             "slew_a": follower.slew_a * current_scale,
         }
     return parameters.update(p, **changes)

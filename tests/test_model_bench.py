@@ -193,7 +193,8 @@ def test_parameter_file():
         "capacitors": ["cs", "cf", "cc", "c_sum", "c_load"], "reference": ["vrefp", "vrefn", "vcm"],
         "timing": ["period", "phase", "edge"],
         "ota": ["dc_gain", "beta", "crossover_hz", "phase_margin_deg", "slew_v_per_s", "noise_v2", "offset_v"],
-        "refp": ["rout_ohm", "c_dec", "slew_a", "noise_v2"], "refn": ["rout_ohm", "c_dec", "slew_a", "noise_v2"],
+        "refp": ["rout_ohm", "loop_hz", "c_dec", "slew_a", "noise_v2"],
+        "refn": ["rout_ohm", "loop_hz", "c_dec", "slew_a", "noise_v2"],
     }
     values = {f"{section}.{key}": 1.5 for section, names in keys.items() for key in names}
     values["mismatch.cap_sigma"] = 3e-4

@@ -6,7 +6,8 @@
 # The Cc bottoms return to (REFP + REFN) / 2 = 0.9 V in amplification, so each sampling phase
 # moves 0.5 pF by 0.4 V: REFP gives 0.2 pC and REFN takes 0.2 pC, in every code.
 # REFP drops 0.2 pC / (20 pF + 0.5 pF) = 9.756 mV and REFN rises as much: 19.51 mV on REFP - REFN.
-# tau = 260 ohm x 20.5 pF = 5.33 ns, so SR_min = 9.756 mV / 5.33 ns = 1.830 V/us.
+# tau = 260 ohm x 20.5 pF + 1 / (2 pi 31.83 MHz) = 5.33 ns + 5.00 ns = 10.33 ns,
+# so SR_min = 9.756 mV / 10.33 ns = 0.9444 V/us.
 # The follower slews at 2 mA / 20.5 pF = 97.6 V/us, above SR_min, so recovery is exponential.
 [[droop]]
 parameters = "model_typical.toml"
@@ -18,12 +19,12 @@ q_refn = -0.2e-12
 step_refp = -9.756e-3
 step_refn = 9.756e-3
 peak_droop = 19.51e-3
-tau_refp = 5.33e-9
-min_slew_rate_refp = 1.830e6
+tau_refp = 10.33e-9
+min_slew_rate_refp = 0.9444e6
 
 # Constant charging with unequal decoupling, REFP 2 pF and REFN 4.5 pF
 # REFP drops 0.2 pC / 2.5 pF = 80 mV, REFN rises 0.2 pC / 5 pF = 40 mV: 120 mV on REFP - REFN.
-# tau of REFP = 260 ohm x 2.5 pF = 0.65 ns, SR_min = 80 mV / 0.65 ns = 123.1 V/us.
+# tau of REFP = 260 ohm x 2.5 pF + 5.00 ns = 5.65 ns, SR_min = 80 mV / 5.65 ns = 14.16 V/us.
 [[droop]]
 parameters = "model_typical.toml"
 compensated = true
@@ -36,8 +37,8 @@ q_refn = -0.2e-12
 step_refp = -80e-3
 step_refn = 40e-3
 peak_droop = 120e-3
-tau_refp = 0.65e-9
-min_slew_rate_refp = 123.1e6
+tau_refp = 5.65e-9
+min_slew_rate_refp = 14.16e6
 
 # Constant charging draws nothing in amplification
 [[droop]]
@@ -55,6 +56,7 @@ step_refn = 0.0
 # REFP gives 0.5 pF x (1.3 - 1.0) V = 0.15 pC, REFN takes 0.5 pF x 0.3 V.
 # REFP drops 0.15 pC / 20.5 pF = 7.317 mV, REFN rises as much: 14.63 mV, which is
 # 3/4 Vref x Cs / (Cs + Cdec), the paper's worst case. This is the largest over codes and inputs.
+# tau = 10.33 ns as in the first case, so SR_min = 7.317 mV / 10.33 ns = 0.7083 V/us.
 [[droop]]
 parameters = "model_typical.toml"
 compensated = false
@@ -66,8 +68,8 @@ q_refn = -0.15e-12
 step_refp = -7.317e-3
 step_refn = 7.317e-3
 peak_droop = 14.63e-3
-tau_refp = 5.33e-9
-min_slew_rate_refp = 1.373e6
+tau_refp = 10.33e-9
+min_slew_rate_refp = 0.7083e6
 
 # Conventional stage, m = -1 at vin = -0.5 V: the REFP side takes the N input, 1.15 V
 # REFP gives 0.5 pF x (1.3 - 1.15) V = 75 fC; REFN takes 0.5 pF x (0.65 - 0.5) V = 75 fC.

@@ -29,12 +29,14 @@ offset_v = 0.0
 
 [refp]
 rout_ohm = 260.0
+loop_hz = 31.83e6     # 5.0 ns
 c_dec = 20e-12
 slew_a = 2e-3
 noise_v2 = 1.5e-9
 
 [refn]
 rout_ohm = 260.0
+loop_hz = 31.83e6     # 5.0 ns
 c_dec = 20e-12
 slew_a = 2e-3
 noise_v2 = 1.5e-9

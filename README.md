@@ -2,7 +2,7 @@
 
 fermdac is the front stage of a 10-bit, 10 MS/s pipelined ADC on SKY130 at 1.8 V. It is a 1.5-bit fully differential MDAC with flip-around feedback, two StrongARM comparators, flipped-voltage-follower reference buffers, a constant-gm bias and a SystemVerilog wake-up sequencer. A compensation capacitor Cc, split into two halves a side, carries the whole reference charge, so REFP and REFN give the same charge in every sampling phase whatever the code. This is the constant-charging capacitor compensation of Mok et al., "Model, Characterization and Solutions of Unstable Reference Voltage for Very-High-Speed Pipelined A/D Converters", Section IV-B, Method 1.
 
-The MDAC core (OTA, common-mode feedback, capacitor array and its switches) is drawn in Magic and simulated from its extracted netlist. Its capacitor array is common centroid inside a ring of dummies, and VSS tracks, strips and plates fence every Cc plate from the nets that move with the input, because any such coupling draws an input-dependent charge from the references. Every other block is simulated as its schematic. The Python model, the sequencer's own testbench and flow, and two of the four planted faults are not built yet. `signoff/pending` lists them with every row that is not met.
+The MDAC core (OTA, common-mode feedback, capacitor array and its switches) is drawn in Magic and simulated from its extracted netlist. Its capacitor array is common centroid inside a ring of dummies, and VSS tracks, strips and plates fence every Cc plate from the nets that move with the input, because any such coupling draws an input-dependent charge from the references. Every other block is simulated as its schematic. The Python model in `model/` takes the OTA, follower and capacitor figures from its own block runs at each corner, and a short transistor run of the references and MDAC checks it. The sequencer has a self-checking testbench and a reset test in Icarus, and goes through the kit's OpenROAD flow. `signoff/pending` lists every figure that is not met. The datasheet (`doc/datasheet.md`) is the user guide.
 
 ```
  INP,INN --+--> cap_array (Cs, Cf, Cc halves, TG switches) --> ota_fc + cmfb_sc --> OUTP,OUTN
@@ -111,7 +111,7 @@ The run took 45 minutes on 8 cores, with 276 minutes of processor time (59 and 3
 
 ## Running it
 
-The project needs the sign-off tool `signoff`, ngspice 45, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT` and Python 3 with venv. `signoff` judges every figure against the specification, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off tool `signoff`, ngspice 45, Yosys with `read_slang`, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, the SKY130 PDK under `$PDK_ROOT` and Python 3 with venv. The Python packages are pinned in `requirements.txt` to the versions that CI installs. `signoff` judges every figure against the specification, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The decks run through `signoff`, which supplies the models and the standard cells, so no deck names a path of the kit. On a fresh clone, this runs the whole stage at the typical corner (about 15 to 20 minutes on one core), prints its figures and draws its residue into `build/stage-tt/residue.png`:
 
@@ -119,13 +119,13 @@ The decks run through `signoff`, which supplies the models and the standard cell
 make stage
 ```
 
-This runs the tests of the measurement and netlist scripts, then `signoff run` on every configuration in `signoff/`, as CI does:
+This runs the tests of the measurement scripts and of the model, then `signoff run` on every configuration in `signoff/`, as CI does:
 
 ```
 make check
 ```
 
-`make stage CORNER=ss_cold` runs another corner. `signoff sim signoff/fermdac.toml BENCH --corner tt` runs one bench while you design.
+`make stage CORNER=ss_cold` runs another corner. `signoff sim signoff/fermdac.toml BENCH --corner tt` runs one bench while you design. `build/venv/bin/python -m model PARAMS.toml` prints the model's figures for a parameter file, such as the `params.toml` that the model bench leaves in its run folder. After a whole run, `make results RUN="..."` writes the tables of this README and the datasheet, and `make datasheet RUN="..."` draws the datasheet's curves.
 
 ## Documents
 

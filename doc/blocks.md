@@ -14,8 +14,8 @@ Every block is one `.subckt` in `circuits/NAME.spice`, with the ports below in t
 | Cell | Ports | Notes |
 |---|---|---|
 | bias_cgm | VDD VSS EN IB_OTA IB_REFP IB_REFN | Each IB_* output sources 10 uA (tt) from a PMOS mirror into the diode-connected NMOS of its consumer. Zero current with EN low. |
-| refbuf_p | VDD VSS EN HOLD IBIAS REFP_SET REFP | PMOS flipped voltage follower, REFP = REFP_SET, 20 pF cap_mim_m3_1 inside. IBIAS takes 10 uA into an NMOS diode. REFP parked at VSS with EN low. HOLD high bypasses the replica's load-copy filter. |
-| refbuf_n | VDD VSS EN HOLD IBIAS REFN_SET REFN | NMOS flipped voltage follower, REFN = REFN_SET, 20 pF cap_mim_m3_1 inside. REFN parked at VDD with EN low. HOLD high bypasses the replica's load-copy filter. |
+| refbuf_p | VDD VSS EN HOLD IBIAS REFP_SET REFP | PMOS flipped voltage follower, REFP = REFP_SET, 21 pF cap_mim_m3_1 inside. IBIAS takes 10 uA into an NMOS diode. REFP parked at VSS with EN low. HOLD high bypasses the replica's load-copy filter. |
+| refbuf_n | VDD VSS EN HOLD IBIAS REFN_SET REFN | NMOS flipped voltage follower, REFN = REFN_SET, 21 pF cap_mim_m3_1 inside. REFN parked at VDD with EN low. HOLD high bypasses the replica's load-copy filter. |
 | vcm_divider | VDD VSS EN REFP REFN VCM | VCM = (REFP + REFN)/2 from res_high_po, decoupled. Open with EN low. |
 | threshold_ladder | VDD VSS EN REFP_SET REFN_SET THH THL | Eight res_high_po units from REFP_SET to REFN_SET, THH and THL at 5/8 and 3/8 of the span (1.0 V and 0.8 V), about 5 uA. Off with EN low. |
 | comparator | VDD VSS CLK INP INN THP THN DOUT VALID | StrongARM. Resets with CLK low, decides on the rising edge. DOUT is high when INP - INN > THP - THN. VALID (XOR of the latch outputs) is low in reset and rises once decided. |

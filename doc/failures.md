@@ -112,6 +112,14 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 
 **Wrong residue under KLU at 1 mV from a trip point (threshold, ss_cold).** With the KLU solver, the case 1 mV below the low trip point gave a residue of -0.225 V with m = -1, where +0.401 V is right, and PHI2I rose 1.1 ns before PHI2 itself; the default solver gives +0.400 V and PHI2I after PHI2. The threshold, trip and settling benches, whose cases sit near a decision, keep the default solver. KLU stays in the mdac bench, whose inputs sit at least 0.15 V from a nominal threshold and whose figures at tt matched those of the default solver with a 1 ns step to 0.01%, and in the stage bench, whose ramp passes no nearer than 36 mV.
 
+## Model and its bench
+
+**Model droop of 20.07 mV at ss_cold against the plan's 20 mV (model bench, 20 pF a reference).** At the high-capacitance corner the kit's edge growth adds about 6% to the 7.76 um Cc plates and about 1% to the 49.85 um decoupling plates, so Cc grows against the decoupling. Each reference now has four 51.1 um plates (21 pF), and the model gives 19.1 mV there.
+
+**Reference recovery in about 1 ns in the model.** The model charged the decoupling through the followers' low-frequency output resistance (about 47 ohm), while their output impedance peaks at 220 to 350 ohm near 30 MHz and the ref_loop bench recovers in about 26 to 30 ns. The conventional MDAC's spread then read zero, and a smaller decoupling recovered faster. The follower's loop crossover, which ref_loop prints, now adds its own time constant, in the part that the paper's tau gives to beta GBW.
+
+**Sequence started between the phases (model bench).** From an operating point with both phases low, the OTA outputs and VCM sat near 1.4 V, VCM took six conversions to come down, and the spread read 0.29 mV on a 0.24 mV floor. The sequence now starts in PHI1, with the outputs shorted, and reads 0.04 mV.
+
 ## Sequencer bench
 
 **Synchroniser race in the gate-level bench.** With zero-delay cell models the two synchroniser flip-flops of the gate netlist sampled at the same edge, so EN crossed both in one PHI1 cycle and the bench counted mismatches that the circuit does not have. The gate runs now use unit-delay registers, check 2 ns after each event and keep EN 3 ns from every PHI1 edge.

@@ -1,0 +1,129 @@
+# fermdac datasheet
+
+fermdac is the front stage of a 10-bit, 10 MS/s pipelined ADC on SKY130 at 1.8 V. It samples a 1.6 V peak-to-peak differential input, resolves it to a 1.5-bit code and gives the residue 2 Vin - m Vref to the next stage. The stage contains a fully differential flip-around MDAC with a folded-cascode OTA, two StrongARM comparators, flipped-voltage-follower reference buffers with on-chip decoupling, a constant-gm bias and a wake-up sequencer.
+
+A compensation capacitor Cc carries the whole reference charge. Every sampling phase therefore draws the same charge from REFP and REFN whatever the code, and the reference error does not depend on the input. This is the constant-charging capacitor compensation of Mok et al., "Model, Characterization and Solutions of Unstable Reference Voltage for Very-High-Speed Pipelined A/D Converters", Section IV-B, Method 1.
+
+## Block diagram
+
+```
+ INP,INN --+--> cap_array (Cs, Cf, Cc halves, TG switches) --> ota_fc + cmfb_sc --> OUTP,OUTN
+           |         ^ REFP, REFN, VCM               ^ Cc selects SA XA SB XB, pair short PS
+           +--> comparator x2 <-- threshold_ladder <-- REFP_SET, REFN_SET
+           |         | decision, valid               |
+ PHI1,PHI2 +--> phase_gen -------------------------------------------------------> D1,D0
+                     ^ HOLD, clock gating
+ EN --> wake_sequencer --> READY           REFP_SET --> refbuf_p --> REFP --+
+              | BIAS_EN --> bias_cgm       REFN_SET --> refbuf_n --> REFN --+--> vcm_divider --> VCM
+```
+
+Cs, Cf and Cc are 0.5 pF a side, built from 125 fF units of cap_mim_m3_1 in a common-centroid array with dummies. Each Cc is split into two halves. The OTA, its switched-capacitor common-mode feedback and the capacitor array with its switches form the drawn core, mdac_core.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| INP, INN | input | 1.6 V peak-to-peak differential around 0.9 V |
+| PHI1, PHI2 | input | non-overlapping phases, 10 MHz, 47 ns high, 3 ns gaps |
+| EN | input | high to run, low for power-down |
+| REFP_SET, REFN_SET | input | reference levels, 1.3 V and 0.5 V |
+| OUTP, OUTN | output | differential residue, valid at the fall of PHI2 |
+| D1, D0 | output | code, 00 for m = -1, 01 for m = 0, 10 for m = +1, registered at the fall of PHI2 |
+| READY | output | high once the residue is settled after EN |
+| REFP, REFN | output | buffered references, each decoupled by 21 pF on chip |
+
+The residue is OUTP - OUTN = 2 (INP - INN) - m (REFP - REFN), and the comparators switch at plus and minus Vref/4 (200 mV). The ports of every block are listed in the block interfaces document.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.71 | 1.8 | 1.89 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Input common mode | | 0.9 | | V |
+| Differential input | -0.8 | | 0.8 | V |
+| REFP_SET | | 1.3 | | V |
+| REFN_SET | | 0.5 | | V |
+| Set-pin source impedance | | 50 ohm and 5 nH | | |
+| Clock rate | | 10 | | MHz |
+| Phase high time | | 47 | | ns |
+| Non-overlap gap | | 3 | | ns |
+| Load on OUTP and OUTN | | 0.5 pF a side, sampled in PHI2 | | |
+
+The benches drive every input through 50 ohm with 1 ns edges, and each set pin through 50 ohm and 5 nH. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high resistance and capacitance) and ff_hot (1.89 V, 85 C, low resistance and capacitance).
+
+## Electrical characteristics
+
+<!-- characteristics: written by scripts/results_table.py -->
+<!-- end of characteristics -->
+
+Rows marked stretch are goals that gate nothing. The model rows come from the Python model in `model/`, which takes its parameters from block runs at the same corner. Its noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The README lists every row of the sign-off with its worst value at each corner.
+
+## Typical curves
+
+The pictures are drawn by `scripts/plot_datasheet.py` from the run folders of the sign-off run named in each title, except the layout, which `scripts/render_layout.py` draws from the built core.
+
+![Residue transfer](curve_residue.png)
+
+The residue of the stage bench's ramp at tt, against 2 Vin - m Vref. The core is the extracted layout.
+
+![REFP - REFN through a ramp](curve_reference.png)
+
+REFP - REFN through a ramp of eight conversions, from the model with the parameters of the model bench at tt, with and without Cc. With Cc every sampling phase draws the same charge, so the droop is larger but the same in every conversion, and so is the level left at the end of each phase. Without Cc the charge drawn in each amplification phase follows the code and the input, and the level left at the end of the phase follows them too.
+
+![Spread against decoupling](curve_spread_sweep.png)
+
+The reference spread of a conventional MDAC (Cc removed), from the model, against the decoupling on each reference and the follower current, scaled from the design's followers. With Cc the model's spread is zero at every point. You can read from it what the technique saves: without Cc the spread passes 1 mV at half the follower current whatever the decoupling.
+
+![Settling of a full-scale step](curve_settling.png)
+
+The residue error of a full-scale step during a 47 ns PHI2 at each corner, against the value settled in a 197 ns PHI2, on the extracted core.
+
+![OTA loop gain](curve_loop_gain.png)
+
+The differential loop gain of the OTA in the amplification network for code 0, with the next-stage load, at each corner, on the extracted core.
+
+![Wake-up](curve_wake_up.png)
+
+EN, READY, REFP - REFN and the residue from EN to the first conversions at tt. The input is held at 0.6 V.
+
+![Core layout](mdac_core_layout.png)
+
+The drawn core, about 150 um by 152 um.
+
+## Wake-up and power-down
+
+With EN low every block is off. The bias, the ladder and the VCM divider carry no current, every switch phase is open, the internal clocks are gated ahead of their buffers, and REFP is parked at VSS and REFN at VDD. The summing nodes, the Cc plates and VCM are parked at VSS. The clocks may keep running.
+
+When EN rises, the sequencer releases the bias at once. It synchronises EN to PHI1 in two flip-flops and then holds the MDAC in its sampling state (HOLD high) for SETTLE = 9 PHI1 cycles, while the followers charge their decoupling with their strong devices, the replicas' load-copy filters are precharged and the common-mode feedback is refreshed. HOLD falls at a PHI1 edge, and READY rises at the PHI1 edge after the first complete PHI2. Every residue after READY is settled, so you can use the first code and residue that follow it. EN low clears the sequencer at once, without waiting for a clock.
+
+| Signal | After EN rises | After EN falls |
+|---|---|---|
+| BIAS_EN (internal) | at once | at once |
+| HOLD (internal) | falls after the two synchroniser cycles and SETTLE cycles of PHI1 | rises at once |
+| READY | rises one PHI1 cycle after HOLD falls | falls at once |
+
+## Changes from the published method and their costs
+
+Cc lowers the feedback factor from one half to one third, so the OTA needs 1.5 times the bandwidth and a higher loop gain for the same settling and gain error. The ota_loop bench prints the factor as beta_code0. The wiring on each summing node and the shields of the Cc tops put it below the plan's 0.30 on the extracted core, and the loop gain still leaves twice the margin that the 0.3% gain error needs. Cc makes up a third of the capacitor array, and the noise gain of the OTA rises from 2 to 3.
+
+Cc is split into two halves a side. For m = 0 one half goes straight and one crossed, so the injected charge is zero while every code loads the summing nodes alike. In the published method Cc is reset for m = 0, which would leave that code at a feedback factor of one half and a different settling.
+
+In PHI2 the four Cc bottom plates are shorted together with no source, so they return to about VCM in every code, and the next PHI1 recharges them from REFP and REFN by the same amount.
+
+At the end of PHI2 the Cc selects open first, while the loop still holds the summing nodes. The two tops of each Cc pair are then shorted (PS) while the four bottoms are still shorted, and only then does PHI2I open the bottoms. Each pair's total charge is the same in every code, so the short leaves every half with the same charge whatever the code and the OTA offset. Both orders are held by logic and not by a race of gate delays. PS closes only when every select is sensed open and PHI2I is still high, and PHI2I falls only two delay gates after PS has closed.
+
+The Cc selects are three one-hot enables that stay low until the comparator decision that selects them is valid. A late decision costs settling time only, and a decision that never comes leaves Cc off and reports m = 0, which the redundancy absorbs.
+
+The reference switches have their own phase, PHI1R, from their own buffers. On a shared PHI1D line the input switches' channel charge, which follows the input, bent the edge, and the share of the reference switches' injection that went back into REFP followed the input. The comparators are clocked from PHI1E, so their kickback reaches the inputs only after the top plates hold the sampled charge. The top-plate switches have equal NMOS and PMOS widths, because a net channel charge that splits with the input level would add a gain error.
+
+The comparator thresholds come from a resistor ladder between REFP_SET and REFN_SET, never from the decoupled REFP and REFN, so comparator kickback cannot reach the references, and the tap common mode equals the input common mode at every supply.
+
+Each reference follower takes its gate from a replica at the same current density, a fortieth (REFP) or a twentieth (REFN) of its size, so each set pin carries a few microamperes. A servo amplifier in its place would add about 10 mV of untrimmed offset. The paper's buffer is an op-amp, and its equations model it with one pole at the feedback factor of the buffer. The model here uses the follower's output resistance and the decoupling instead.
+
+In the layout, VSS tracks, strips and plates fence every Cc plate from the nets that move with the input, because any coupling to them draws an input-dependent charge from the references.
+
+## Model
+
+The model in `model/` applies the paper's equations 1 to 5 to this stage: the charge drawn in each phase for each code from the capacitor sums, the peak droop of REFP - REFN, the minimum slew rate, and the recovery. The recovery time constant is the follower's output resistance times the decoupling plus the time constant of the follower's own loop crossover, which takes the part that the paper gives to beta GBW. It also gives the OTA's slewing and two-pole settling at the feedback factor, the static gain error from loop gain and capacitor mismatch, the offset and the input-referred noise, and simulates a 10-bit pipeline led by this stage, with ideal later stages, for ENOB. The model bench compares it with its own short transistor run through codes -1, 0 and +1, on the reference spread and on the peak droop. With Cc removed the model prints the spread of a conventional MDAC, which gates nothing.
