@@ -199,19 +199,25 @@ def build_characteristics(configs, value_files, run_name, spec_dirs=()):
     return "\n".join(lines)
 
 
+# a deck's run starts with its deck and ends with its log, and a command's with its command line
+RUN_FILES = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
 def run_minutes(spec_dirs):
-    """Return {bench: [minutes of each run]}, from each run folder's deck and log times."""
+    """Return {bench: [minutes of each run]}, from each run folder's start and log times."""
     minutes = {}
     for spec_dir in spec_dirs:
-        for deck in sorted(pathlib.Path(spec_dir).glob("*/*/run.sp")):
-            log = deck.with_name("run.log")
-            if not log.exists():
-                raise ValueError(f"{deck.parent}: no run.log")
-            bench = deck.parent.parent.name
-            seconds = log.stat().st_mtime - deck.stat().st_mtime
-            minutes.setdefault(bench, []).append(seconds / 60)
+        for folder in sorted(path for path in pathlib.Path(spec_dir).glob("*/*") if path.is_dir()):
+            pair = next(((folder / start, folder / end) for start, end in RUN_FILES if (folder / start).exists()), None)
+            if pair is None:
+                raise ValueError(f"{folder}: neither a deck nor a command")
+            start, end = pair
+            if not end.exists():
+                raise ValueError(f"{folder}: no {end.name}")
+            seconds = end.stat().st_mtime - start.stat().st_mtime
+            minutes.setdefault(folder.parent.name, []).append(seconds / 60)
     if not minutes:
-        raise ValueError("no run folders with run.sp and run.log")
+        raise ValueError("no run folders with a deck or a command and its log")
     return minutes
 
 
@@ -220,7 +226,7 @@ def build_times(minutes, run_name):
         TIMES_BEGIN,
         "",
         f"Wall time of each bench's runs in {run_name}, one ngspice thread a run, from each run "
-        "folder's deck and log. The sum is what a machine with one core would spend.",
+        "folder's deck or command line and its log. The sum is what a machine with one core would spend.",
         "",
         "| Bench | Runs | Longest run, min | Sum, min |",
         "|---|---|---|---|",

@@ -89,9 +89,9 @@ def test_empty_values_file_fails(tmp_path, config):
 
 
 # time each bench's runs from its run folders
-def make_run(folder, seconds):
+def make_run(folder, seconds, names=("run.sp", "run.log")):
     folder.mkdir(parents=True)
-    deck, log = folder / "run.sp", folder / "run.log"
+    deck, log = folder / names[0], folder / names[1]
     deck.write_text("* deck\n")
     log.write_text("log\n")
     os.utime(deck, (1000, 1000))
@@ -107,6 +107,18 @@ def test_run_minutes_sums_each_bench(tmp_path):
     assert minutes["trip"] == [0.5]
     table = results_table.build_times(minutes, "run one")
     assert "| stage | 2 | 15.0 | 25.0 |" in table
+
+
+def test_run_minutes_reads_command_benches(tmp_path):
+    make_run(tmp_path / "model" / "tt", 240, ("command.log.cmd", "command.log"))
+    make_run(tmp_path / "model" / "ss_cold", 180, ("command.log.cmd", "command.log"))
+    assert sorted(results_table.run_minutes([tmp_path])["model"]) == [3.0, 4.0]
+
+
+def test_folder_without_deck_or_command_fails(tmp_path):
+    (tmp_path / "stage" / "tt").mkdir(parents=True)
+    with pytest.raises(ValueError):
+        results_table.run_minutes([tmp_path])
 
 
 def test_run_without_log_fails(tmp_path):
