@@ -4,12 +4,12 @@ fermdac MDAC: static gain and reference draw
 .include mdac_fixture.inc
 
 .param vdd=1.8
-.param period=150n
+.param period=250n
 
 VVDD vdd 0 {vdd}
 VVDDB vddb 0 {vdd}
 
-* long PHI2: 47 ns sampling, 97 ns amplification, some 20 time constants of the loop
+* long PHI2: 47 ns sampling, 197 ns amplification, some 40 time constants of the loop
 VPHI1 phi1_src 0 PULSE(0 {vdd} 0.5n 1n 1n 46n {period})
 VPHI2 phi2_src 0 PULSE(0 {vdd} 50.5n 1n 1n {period-54n} {period})
 
@@ -51,13 +51,12 @@ RQN qmeter_n 0 100G
 
 * KLU, and a step that may grow to 5 ns between clock edges where the 1 ns print step held it,
 * take about a quarter off the run. Compared at tt, the gain error moved by 0.0001% and the draw
-* spread by 0.01%. The 150 ns period, in place of 250 ns, takes a third more off. Compared at tt
-* without mismatch, the gain error moved by 0.002% and the draw spread rose from 0.086% to 0.143%.
+* spread by 0.01%.
 .options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear klu
 
 .control
 save inp inn outp outn d1 d0 qmeter_p qmeter_n
-tran 1n 1.37u 0 5n
+tran 1n 2.27u 0 5n
 let vin_d = v(inp) - v(inn)
 let vout_d = v(outp) - v(outn)
 let vin = vector(7)
@@ -71,11 +70,11 @@ let qn_amplify = vector(7)
 * sample each conversion
 let k = 1
 while k < 7
-  let t_sample = (k+2)*150n + 47n
-  let t_residue = (k+2)*150n + 147.5n
-  let t_code = (k+2)*150n + 160n
-  let t_start = (k+2)*150n - 2n
-  let t_mid = (k+2)*150n + 49.5n
+  let t_sample = (k+2)*250n + 47n
+  let t_residue = (k+2)*250n + 247.5n
+  let t_code = (k+2)*250n + 260n
+  let t_start = (k+2)*250n - 2n
+  let t_mid = (k+2)*250n + 49.5n
   meas tran x_vin find vin_d at=$&t_sample
   meas tran x_res find vout_d at=$&t_residue
   meas tran x_d1 find v(d1) at=$&t_code

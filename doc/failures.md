@@ -130,6 +130,8 @@ Each entry names the failure as it was first simulated, its cause and the fix. F
 
 **Stage bench run time.** The stage bench takes longer than the 10 minutes a corner that the budget allows on one thread. Four attempts were made. Ending the dwell 10 conversions after READY and cutting the ramp to 24 conversions took the run from 5.25 to 4.75 us of simulated time. Solving with KLU took about a quarter off the CPU time of the first cut's circuit. A 5 ns step limit between clock edges took a little more, because about three quarters of the time points lie within 2.5 ns of a PHI1 or PHI2 edge. Together they cut the first cut's run by 20%, and the scaled replicas (about 190 more device instances) and the drawn core's separate fingers added it back: about 19 minutes at tt on the schematic. A looser truncation tolerance (trtol = 20) saved a quarter more but tripled the numerical floor of the spread, so it was not kept. The fourth attempt repeated each follower unit with m, which took about 210 device instances out of the stage, and cut the ramp to 16 conversions, 3.95 us in all: 18.5 to 20.5 minutes a corner in the whole sign-off run of 855deb1, where eight runs shared eight cores, against 24 to 34 minutes before. A profile of four MDAC conversions at tt shows where the rest goes: 70% of the time is spent evaluating the devices, 380 of the about 700 transistors of the mdac bench sit in the phase generator's standard cells, and each time point costs about 30 ms. The bench has a 70-minute allowance, and the README gives the run time of each corner.
 
+**Whole sign-off run time.** The whole run takes longer than the 30 minutes on 8 cores that the budget allows, and its runs add up to more than the 180 minutes that a machine with two cores could finish inside CI's two hours. The run of 6c39ba0 took 46.5 minutes on 8 cores and 281 minutes of runs. Two attempts went into it. Starting the threshold bench's conversion 35 ns earlier gave the same trip points and residue error at tt and took its runs from 43.6 to 33.3 minutes. A 150 ns period in place of 250 ns in the mdac bench saved nothing, because nearly every time point lies near a clock edge (121.7 minutes of runs against 114.7), and the draw spread rose from 0.34% to 0.65% at ss_cold with the shorter amplification, so the 250 ns period was restored.
+
 **OTA gain at the top of the swing at ff, 1.71 V, 85 C (ota_loop, crossed corners).** With a 1.3 V output the OTA gain falls to 50.0 dB against 62 dB. The PMOS output stack leaves saturation at the top of the swing at that crossing. The full-scale settling error there was 0.104% against 0.1% with the first drawn core and is 0.099% since the top-plate switches became 5/5. It is listed in `signoff/pending`, because a change to the cascode bias changes the drawn core.
 
 **REFP follower saturation margin at ff, 1.71 V, 85 C (ref_loop, crossed corners).** The smallest Vds - Vdsat of the follower devices is 84.7 mV against 100 mV. It is listed in `signoff/pending`.
