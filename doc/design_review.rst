@@ -14,7 +14,9 @@ a reviewer who read only the specification and the plan. Cases 22 to 24 were fou
 stage configuration simulated the extracted core. The results of cases 11 to 22 quote the whole
 sign-off run of commit 9443623 (``make check`` in a clean clone), with the core extracted, unless
 they say otherwise; cases 23 and 24 changed the core after that run, and their results, with
-the later figures of cases 17 to 19, quote the whole sign-off run of commit 855deb1.
+the later figures of cases 17 to 19, quote the whole sign-off run of commit 855deb1. Cases 25
+to 27 were found by the model bench, and their results quote the whole sign-off run of commit
+db318f8.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +287,33 @@ Review of the first cut
      - mdac with 10 samples at every corner, switches
      - Run of 855deb1: gain error at most 0.185%, 0.209% and 0.196% at tt, ss_cold and
        ff_hot over 10 samples, switch time constant 2.57 ns at ss_cold.
+   * - 25
+     - At the high-capacitance corner the kit's edge growth adds about 6% to the 7.76 um Cc
+       plates and about 1% to the 49.85 um decoupling plates, so Cc grows against the
+       decoupling. With 20 pF a reference the model's peak droop of REFP - REFN was 20.07 mV at
+       ss_cold, against the plan's 10 mV a reference.
+     - low
+     - Four 51.1 um plates, 21 pF, on each reference.
+     - model (model_droop), ref_loop
+     - Run of db318f8: model droop 18.66, 19.13 and 18.13 mV at tt, ss_cold and ff_hot. The
+       transistor droop is 21.3, 19.7 and 22.0 mV, listed in ``signoff/pending``.
+   * - 26
+     - The model recovered each reference through the follower's low-frequency output resistance
+       (about 47 ohm), in about 1 ns with 20 pF, while the output impedance peaks at 220 to 350
+       ohm near 30 MHz and ref_loop recovers to 0.1 mV in 26 to 30 ns. The conventional MDAC's
+       spread read zero, and less decoupling recovered faster.
+     - medium
+     - The follower's loop crossover, which ref_loop prints, adds its own time constant, in the
+       part that the paper's tau gives to beta GBW.
+     - model tests (hand values of tau and SR_min, the sweep's trend), model
+     - Run of db318f8: loop crossovers of 27 and 29 MHz at tt. Without Cc the model's spread
+       at tt passes 1 mV at a quarter of the follower current with any decoupling from 2 to
+       20 pF.
+   * - 27
+     - In PHI1 the OTA outputs, which PHI1E joins to VCM, pull the 40 kohm divider. At the end
+       of PHI1, VCM reads 0.821 V at ss_cold and 0.998 V at ff_hot against 0.899 V.
+     - low
+     - None yet. The residue rows are met, because the residue is differential, and no row
+       bounds VCM. It is listed in ``signoff/pending``.
+     - model (vcm_v of its transistor sequence)
+     - Run of db318f8: VCM 0.911, 0.821 and 0.998 V at tt, ss_cold and ff_hot.

@@ -23,7 +23,16 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # project rows that the datasheet lists beside the specification's
 SHEET_ROWS = ("refp_level", "refn_level", "refp_set_current", "refn_set_current", "ota_gain_low", "ota_gain_mid",
-              "ota_gain_high", "trip_points", "comparator_delay", "switch_time_constant")
+              "ota_gain_high", "trip_points", "comparator_delay", "switch_time_constant", "model_droop",
+              "model_droop_agreement")
+
+# figures that a bench prints beside its rows, for the datasheet: bench, name, unit, words, and
+# whether the model or the bench's own transistor run gives them
+PRINTED = (
+    ("model", "tran_droop_mv", "mV", "peak droop of REFP - REFN at the start of sampling", "transistors"),
+    ("model", "noise_uv_rms", "uV rms", "input-referred noise, kT/C, OTA and references, a .noise estimate", "model"),
+    ("model", "enob", "bit", "ENOB of a 10-bit pipeline led by the stage", "model"),
+)
 
 # benches that simulate no netlist of their own kind
 SOURCES = {"logic": "RTL in Icarus", "flow": "routed sequencer, OpenROAD"}
@@ -185,7 +194,7 @@ def build_characteristics(configs, value_files, run_name, spec_dirs=()):
         values = [value for corner in entry["corners"].values() for value in corner]
         typical = entry["corners"].get("tt")
         typical_text = f"{float(np.median(typical)):.4g}" if typical else ""
-        if len(values) == 1:
+        if len(values) == 1 and typical:
             low = high = ""
         else:
             low, high = f"{min(values):.4g}", f"{max(values):.4g}"
@@ -195,8 +204,38 @@ def build_characteristics(configs, value_files, run_name, spec_dirs=()):
             f"| {name}{kind} | {spec['figure']} | {low} | {typical_text} | {high} | {entry['unit']} | "
             f"{limit_text(spec)} | {source} |"
         )
+    if spec_dirs:
+        lines += ["", "The benches also print these figures, which no row judges.", "",
+                  "| Figure | Words | Min | Typ | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
+        for bench, name, unit, words, kind in PRINTED:
+            values = read_printed(spec_dirs, bench, name)
+            low, high = min(values.values()), max(values.values())
+            typical = f"{values['tt']:.4g}" if "tt" in values else ""
+            source = source_of(spec_dirs, bench, {"netlist": set()}, netlists)
+            if kind == "transistors":
+                source = source.removeprefix("model, block runs on the ")
+            lines.append(f"| {bench}.{name} | {words} | {low:.4g} | {typical} | {high:.4g} | {unit} | {source} |")
     lines += ["", SHEET_END]
     return "\n".join(lines)
+
+
+def read_printed(spec_dirs, bench, name):
+    """Return {corner: value} of a figure that a bench printed in each corner's log."""
+    pattern = re.compile(rf"^{re.escape(name)} = (\S+)$", re.M)
+    values = {}
+    for spec_dir in spec_dirs:
+        for folder in sorted(path for path in pathlib.Path(spec_dir).glob(f"{bench}/*") if path.is_dir()):
+            logs = [folder / log for log in ("command.log", "post.log", "run.log") if (folder / log).exists()]
+            matches = [match for log in logs for match in pattern.findall(log.read_text(errors="replace"))]
+            if not matches:
+                raise ValueError(f"{folder}: no {name} in its logs")
+            try:
+                values[folder.name] = float(matches[-1])
+            except ValueError:
+                raise ValueError(f"{folder}: {name} is not a number: {matches[-1]!r}") from None
+    if not values:
+        raise ValueError(f"no run folder of {bench} printed {name}")
+    return values
 
 
 # a deck's run starts with its deck and ends with its log, and a command's with its command line

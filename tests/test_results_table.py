@@ -215,3 +215,35 @@ def test_characteristics_name_the_model(tmp_path, monkeypatch):
     path = write_values(tmp_path, ["spread,tt,0.01,mV,schematic"])
     table = results_table.build_characteristics(["config.toml"], [path], "run one")
     assert sheet_line(table, "spread")[-2] == "model, block runs on the schematic"
+
+
+def test_characteristics_quote_one_corner_rows(tmp_path, config):
+    table = results_table.build_characteristics([config], [write_values(tmp_path, ["spread,ss_cold,0.4,mV,schematic"])], "run one")
+    assert sheet_line(table, "spread")[3:6] == ["0.4", "", "0.4"]
+
+
+# figures that the benches print beside their rows
+def printed_run(tmp_path, logs):
+    for corner, text in logs.items():
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    return [tmp_path]
+
+
+@pytest.mark.parametrize("order", [(9.2, 9.7), (9.7, 9.2)])
+def test_printed_figures_span_the_corners(tmp_path, order):
+    spec_dirs = printed_run(tmp_path, {"tt": f"enob = {order[0]}\n", "ss_cold": f"model bench: done\nenob = {order[1]}\n"})
+    assert results_table.read_printed(spec_dirs, "model", "enob") == {"tt": order[0], "ss_cold": order[1]}
+
+
+def test_printed_figure_missing_fails(tmp_path):
+    spec_dirs = printed_run(tmp_path, {"tt": "enob = 9.7\n", "ss_cold": "noise_uv_rms = 230\n"})
+    with pytest.raises(ValueError):
+        results_table.read_printed(spec_dirs, "model", "enob")
+
+
+def test_printed_figure_garbled_fails(tmp_path):
+    spec_dirs = printed_run(tmp_path, {"tt": "enob = nine\n"})
+    with pytest.raises(ValueError):
+        results_table.read_printed(spec_dirs, "model", "enob")

@@ -34,28 +34,35 @@ The MDAC core (OTA, common-mode feedback, capacitor array and its switches) is d
 
 <!-- results table: written by scripts/results_table.py -->
 
-Every figure below is the worst value of its row in the whole sign-off run of commit 855deb1 (`make check` in a clean clone, 2026-12-20), judged at each corner as the row states (over every mismatch sample where the row has samples). A figure that its bench can resolve only to a numerical floor is followed by that floor. The last column says whether the bench simulated the schematic or the extracted layout.
+Every figure below is the worst value of its row in the whole sign-off run of commit db318f8 (`make check` in a clean clone, 2026-12-20), judged at each corner as the row states (over every mismatch sample where the row has samples). A figure that its bench can resolve only to a numerical floor is followed by that floor. The last column says whether the bench simulated the schematic or the extracted layout.
 
 | Row | Figure | Unit | tt | ss_cold | ff_hot | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
 | settling_error | settling.error_pct | % | 0.06148 | 0.06008 | 0.01956 | at most 0.1 | extracted core, other blocks schematic |
-| ref_spread | stage.ref_spread_mv | mV | 0.05384 (floor 0.014) | 0.05903 (floor 0.031) | 0.01983 (floor 0.0011) | at most 1 | extracted core, other blocks schematic |
+| ref_spread | stage.ref_spread_mv | mV | 0.06075 (floor 0.014) | 0.03655 (floor 0.031) | 0.01422 (floor 0.0011) | at most 1 | extracted core, other blocks schematic |
 | gain_error | mdac.gain_error_pct | % | 0.1849 | 0.2092 | 0.1964 | at most 0.3 | extracted core, other blocks schematic |
 | phase_margin | ota_loop.phase_margin_deg | deg | 85.51 | 88.82 | 84.28 | at least 55 | extracted core, other blocks schematic |
 | ready_time | stage.ready_us | us | 1.171 | 1.171 | 1.171 | at most 1.5 | extracted core, other blocks schematic |
 | active_power | stage.active_mw | mW | 1.098 |  |  | at most 6 | extracted core, other blocks schematic |
-| powerdown_current | powerdown.supply_ua | uA |  |  | 1.429 | at most 10 | extracted core, other blocks schematic |
-| ref_spread_slow (stretch) | stage.ref_spread_mv | mV |  | 0.05903 (floor 0.031) |  | at most 0.5 | extracted core, other blocks schematic |
-| function_typical | stage.residue_error_pct | % | 0.1475 |  |  | at most 0.5 | extracted core, other blocks schematic |
-| function | stage.residue_error_pct | % | 0.1475 | 0.2703 | 0.3666 | at most 0.5 | extracted core, other blocks schematic |
-| ready_settled | stage.ready_error_pct | % | 0.01272 | 0.02275 | 0.008777 | at most 0.1 | extracted core, other blocks schematic |
+| powerdown_current | powerdown.supply_ua | uA |  |  | 1.428 | at most 10 | extracted core, other blocks schematic |
+| ref_spread_slow (stretch) | stage.ref_spread_mv | mV |  | 0.03655 (floor 0.031) |  | at most 0.5 | extracted core, other blocks schematic |
+| model_enob (stretch) | model.enob | bit |  | 9.767 |  | at least 9 | model, block runs on the extracted core, other blocks schematic |
+| function_typical | stage.residue_error_pct | % | 0.1474 |  |  | at most 0.5 | extracted core, other blocks schematic |
+| function | stage.residue_error_pct | % | 0.1474 | 0.2701 | 0.3662 | at most 0.5 | extracted core, other blocks schematic |
+| ready_settled | stage.ready_error_pct | % | 0.01267 | 0.02273 | 0.008849 | at most 0.1 | extracted core, other blocks schematic |
 | reference_draw | mdac.draw_spread_pct | % | 0.1118 | 0.344 | 0.1044 | at most 1 | extracted core, other blocks schematic |
 | cm_phase_margin | ota_loop.cm_phase_margin_deg | deg | 99.6 | 99.25 | 99 | at least 45 | extracted core, other blocks schematic |
-| refp_phase_margin | ref_loop.refp_phase_margin_deg | deg | 76.51 | 74.21 | 77.73 | at least 45 | schematic |
-| refn_phase_margin | ref_loop.refn_phase_margin_deg | deg | 60.55 | 65.49 | 57.95 | at least 45 | schematic |
+| refp_phase_margin | ref_loop.refp_phase_margin_deg | deg | 76.92 | 74.62 | 78.1 | at least 45 | schematic |
+| refn_phase_margin | ref_loop.refn_phase_margin_deg | deg | 61.34 | 66.1 | 58.76 | at least 45 | schematic |
 | bias_startup | bias_start.start_us | us | 0.1697 | 0.1896 | 0.1621 | at most 0.5 | schematic |
-| refp_level | stage.refp_error_mv | mV | 0.6811 | 2.157 | 4.072 | at most 5 | extracted core, other blocks schematic |
-| refn_level | stage.refn_error_mv | mV | 1.578 | 3.956 | 1.565 | at most 5 | extracted core, other blocks schematic |
+| model_agreement | model.spread_error_mv | mV | 0.04838 | 0.07132 | 0.02724 | at most 0.3 | model, block runs on the extracted core, other blocks schematic |
+| logic_bench | logic.failures |  | 0 |  |  | at most 0 | RTL in Icarus |
+| logic_reset | logic.unknown_outputs |  | 0 |  |  | at most 0 | RTL in Icarus |
+| flow_setup_slack | flow.setup_slack_ns | ns | 44.92 |  |  | at least 0 | routed sequencer, OpenROAD |
+| flow_hold_slack | flow.hold_slack_ns | ns | 0.1045 |  |  | at least 0 | routed sequencer, OpenROAD |
+| flow_violations | flow.violations |  | 0 |  |  | at most 0 | routed sequencer, OpenROAD |
+| refp_level | stage.refp_error_mv | mV | 0.6821 | 2.161 | 4.07 | at most 5 | extracted core, other blocks schematic |
+| refn_level | stage.refn_error_mv | mV | 1.564 | 4.023 | 1.565 | at most 5 | extracted core, other blocks schematic |
 | refp_set_current | stage.refp_pin_ua | uA | 7.137 | 5.651 | 9.14 | at most 10 | extracted core, other blocks schematic |
 | refn_set_current | stage.refn_pin_ua | uA | 6.311 | 5.144 | 7.828 | at most 10 | extracted core, other blocks schematic |
 | follower_gate_room | ref_loop.refp_gate_v | V | 0.6631 | 0.7976 | 0.5647 | at least 0.25 | schematic |
@@ -76,36 +83,41 @@ Every figure below is the worst value of its row in the whole sign-off run of co
 | phase_code | phase_gen.code_errors |  | 0 | 0 | 0 | at most 0 | schematic |
 | decision_residue | threshold.residue_error_pct | % | 0.04951 | 0.1045 | 0.1837 | at most 0.5 | extracted core, other blocks schematic |
 | trip_points | trip.trip_error_mv | mV | 16.92 | 17.11 | 16.87 | at most 50 | schematic |
+| model_droop | model.model_droop_mv | mV | 18.66 | 19.13 | 18.13 | at most 20 | model, block runs on the extracted core, other blocks schematic |
+| model_droop_agreement | model.droop_error_pct | % | 12.33 | 2.961 | 17.5 | at most 20 | model, block runs on the extracted core, other blocks schematic |
 
 <!-- end of results table -->
 
-The reference-draw row reads the charge from charge meters on the reference pins of the mdac bench, over 10 fixed-seed mismatch samples at each corner. The stage bench's spread carries its own numerical floor, taken from the last five conversions of the input dwell. Every row above is met at every corner, with the core extracted wherever a bench passes through it. The verdict of that run is SIGNOFF OPEN: what fails is what `signoff/pending` lists, the rows of the model, the sequencer's bench and flow, which are not built yet. The drawn core alone signs off (SIGNOFF PASS of `signoff/mdac_core.toml`). On the stage bench's ramp, about 1 V/us, the sampled input lags the input pins by about 2 ns at ss_cold, the time constant of the top-plate switches with 1 pF, which accounts for most of the 0.27% residue error there.
+The reference-draw row reads the charge from charge meters on the reference pins of the mdac bench, over 10 fixed-seed mismatch samples at each corner. The stage bench's spread carries its own numerical floor, taken from the last five conversions of the input dwell. The model rows come from the model bench, which runs its own block decks and a short transistor sequence at each corner and then the Python model. Every row above is met at every corner, with the core extracted wherever a bench passes through it. The verdict of that run is SIGNOFF PASS for `signoff/fermdac.toml` and for `signoff/mdac_core.toml`, and the four planted faults are caught: a pair-short delay cut to one buffer (pair_short_trimmed), a sequencer that clears only on the next clock (logic_clear_on_clock), REFP decoupling left at one plate (refp_decoupling_one_plate, model droop 43 to 45 mV) and Cc top plates left open in the drawn core (cc_top_open). `signoff/pending` holds no row of the specification. It lists two crossed corners that miss project rows and three findings of the model bench that no row judges. On the stage bench's ramp, about 1 V/us, the sampled input lags the input pins by about 2 ns at ss_cold, the time constant of the top-plate switches with 1 pF, which accounts for most of the 0.27% residue error there.
 
 ### Run times
 
 <!-- run times: written by scripts/results_table.py -->
 
-Wall time of each bench's runs in the whole sign-off run of commit 855deb1 (`make check` in a clean clone, 2026-12-20), one ngspice thread a run, from each run folder's deck and log. The sum is what a machine with one core would spend.
+Wall time of each bench's runs in the whole sign-off run of commit db318f8 (`make check` in a clean clone, 2026-12-20), one ngspice thread a run, from each run folder's deck or command line and its log. The sum is what a machine with one core would spend.
 
 | Bench | Runs | Longest run, min | Sum, min |
 |---|---|---|---|
-| mdac | 30 | 4.5 | 114.7 |
-| stage | 3 | 20.5 | 59.0 |
-| threshold | 3 | 15.1 | 43.6 |
-| settling | 3 | 6.0 | 17.3 |
-| trip | 30 | 0.6 | 16.5 |
-| phase_gen | 3 | 3.3 | 9.3 |
-| powerdown | 1 | 4.4 | 4.4 |
-| comparator | 3 | 1.2 | 3.4 |
-| ota_loop | 6 | 0.2 | 0.9 |
-| ref_loop | 3 | 0.1 | 0.4 |
-| switches | 3 | 0.1 | 0.2 |
+| mdac | 30 | 4.3 | 117.5 |
+| stage | 3 | 20.0 | 56.3 |
+| threshold | 3 | 11.8 | 33.9 |
+| settling | 3 | 5.4 | 15.4 |
+| trip | 30 | 0.6 | 14.4 |
+| model | 3 | 4.8 | 13.5 |
+| phase_gen | 3 | 3.3 | 9.7 |
+| powerdown | 1 | 4.6 | 4.6 |
+| comparator | 3 | 1.3 | 3.8 |
+| flow | 1 | 2.7 | 2.7 |
+| ota_loop | 6 | 0.2 | 0.8 |
+| ref_loop | 3 | 0.2 | 0.5 |
+| switches | 3 | 0.1 | 0.1 |
+| logic | 1 | 0.1 | 0.1 |
 | bias_start | 3 | 0.0 | 0.1 |
-| all | 91 | | 269.6 |
+| all | 96 | | 273.4 |
 
 <!-- end of run times -->
 
-The run took 45 minutes on 8 cores, with 276 minutes of processor time (59 and 378 in the run before the follower units were repeated with m and the mdac bench was given KLU). The runs shared the cores, so each wall time above is longer than the same run alone. The plan's budgets are not met: the stage bench takes 18.5 to 20.5 minutes a corner against 10, the mdac, threshold and settling benches take more than 2 minutes a run, and the runs add up to 270 minutes, more than the 180 minutes that a machine with two cores could finish inside CI's two hours. `signoff/fermdac.toml` gives the stage bench 70 minutes. The attempts to shorten it are in `doc/failures.md`.
+The run took 47.5 minutes on 8 cores, with 290 minutes of processor time. The runs shared the cores, so each wall time above is longer than the same run alone. The budgets are not met. The whole run should take at most 30 minutes on 8 cores, and the runs add up to 273 minutes, more than the 180 minutes that a machine with two cores could finish inside CI's two hours. The stage bench takes 17.5 to 20 minutes a corner against 10, and the mdac, threshold and settling benches take more than 2 minutes a run. The model bench took 4.8 minutes at its slowest corner on the shared machine, inside its 5 minutes, and the flow 2.7 minutes against its 10. `signoff/fermdac.toml` gives the stage bench 70 minutes and the flow 20. The attempts to shorten the runs are in `doc/failures.md`.
 
 ![MDAC core layout](doc/mdac_core_layout.png)
 

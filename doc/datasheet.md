@@ -56,9 +56,58 @@ The benches drive every input through 50 ohm with 1 ns edges, and each set pin t
 ## Electrical characteristics
 
 <!-- characteristics: written by scripts/results_table.py -->
+
+Values from the whole sign-off run of commit db318f8 (`make check` in a clean clone, 2026-12-20). Minimum and maximum are taken over the corners at which the row is judged and over every mismatch sample, and the typical value is the tt figure (the median of its samples where the row has samples). The last column says what was simulated.
+
+| Parameter | Figure | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| settling_error | settling.error_pct | 0.01956 | 0.06148 | 0.06148 | % | at most 0.1 | extracted core, other blocks schematic |
+| ref_spread | stage.ref_spread_mv | 0.01422 | 0.06075 | 0.06075 | mV | at most 1 | extracted core, other blocks schematic |
+| gain_error | mdac.gain_error_pct | 0.07776 | 0.1657 | 0.2092 | % | at most 0.3 | extracted core, other blocks schematic |
+| phase_margin | ota_loop.phase_margin_deg | 84.28 | 85.51 | 88.82 | deg | at least 55 | extracted core, other blocks schematic |
+| ready_time | stage.ready_us | 1.171 | 1.171 | 1.171 | us | at most 1.5 | extracted core, other blocks schematic |
+| active_power | stage.active_mw |  | 1.098 |  | mW | at most 6 | extracted core, other blocks schematic |
+| powerdown_current | powerdown.supply_ua | 1.428 |  | 1.428 | uA | at most 10 | extracted core, other blocks schematic |
+| ref_spread_slow (stretch) | stage.ref_spread_mv | 0.03655 |  | 0.03655 | mV | at most 0.5 | extracted core, other blocks schematic |
+| model_enob (stretch) | model.enob | 9.767 |  | 9.767 | bit | at least 9 | model, block runs on the extracted core, other blocks schematic |
+| function_typical | stage.residue_error_pct |  | 0.1474 |  | % | at most 0.5 | extracted core, other blocks schematic |
+| function | stage.residue_error_pct | 0.1474 | 0.1474 | 0.3662 | % | at most 0.5 | extracted core, other blocks schematic |
+| ready_settled | stage.ready_error_pct | 0.008849 | 0.01267 | 0.02273 | % | at most 0.1 | extracted core, other blocks schematic |
+| reference_draw | mdac.draw_spread_pct | 0.07687 | 0.08579 | 0.344 | % | at most 1 | extracted core, other blocks schematic |
+| cm_phase_margin | ota_loop.cm_phase_margin_deg | 99 | 99.6 | 99.6 | deg | at least 45 | extracted core, other blocks schematic |
+| refp_phase_margin | ref_loop.refp_phase_margin_deg | 74.62 | 76.92 | 78.1 | deg | at least 45 | schematic |
+| refn_phase_margin | ref_loop.refn_phase_margin_deg | 58.76 | 61.34 | 66.1 | deg | at least 45 | schematic |
+| bias_startup | bias_start.start_us | 0.1621 | 0.1697 | 0.1896 | us | at most 0.5 | schematic |
+| model_agreement | model.spread_error_mv | 0.02724 | 0.04838 | 0.07132 | mV | at most 0.3 | model, block runs on the extracted core, other blocks schematic |
+| logic_bench | logic.failures |  | 0 |  |  | at most 0 | RTL in Icarus |
+| logic_reset | logic.unknown_outputs |  | 0 |  |  | at most 0 | RTL in Icarus |
+| flow_setup_slack | flow.setup_slack_ns |  | 44.92 |  | ns | at least 0 | routed sequencer, OpenROAD |
+| flow_hold_slack | flow.hold_slack_ns |  | 0.1045 |  | ns | at least 0 | routed sequencer, OpenROAD |
+| flow_violations | flow.violations |  | 0 |  |  | at most 0 | routed sequencer, OpenROAD |
+| refp_level | stage.refp_error_mv | 0.6821 | 0.6821 | 4.07 | mV | at most 5 | extracted core, other blocks schematic |
+| refn_level | stage.refn_error_mv | 1.564 | 1.564 | 4.023 | mV | at most 5 | extracted core, other blocks schematic |
+| refp_set_current | stage.refp_pin_ua | 5.651 | 7.137 | 9.14 | uA | at most 10 | extracted core, other blocks schematic |
+| refn_set_current | stage.refn_pin_ua | 5.144 | 6.311 | 7.828 | uA | at most 10 | extracted core, other blocks schematic |
+| ota_gain_low | ota_loop.gain_db_0p5 | 67.72 | 70.24 | 71.76 | dB | at least 62 | extracted core, other blocks schematic |
+| ota_gain_mid | ota_loop.gain_db_0p9 | 69.55 | 71.22 | 72.37 | dB | at least 62 | extracted core, other blocks schematic |
+| ota_gain_high | ota_loop.gain_db_1p3 | 64.47 | 65.99 | 65.99 | dB | at least 62 | extracted core, other blocks schematic |
+| switch_time_constant | switches.rc_max_ns | 1.123 | 1.431 | 2.568 | ns | at most 3 | schematic |
+| comparator_delay | comparator.delay_5mv_ns | 0.5321 | 0.6733 | 0.8872 | ns | at most 2.5 | schematic |
+| trip_points | trip.trip_error_mv | 2.173 | 6.763 | 17.11 | mV | at most 50 | schematic |
+| model_droop | model.model_droop_mv | 18.13 | 18.66 | 19.13 | mV | at most 20 | model, block runs on the extracted core, other blocks schematic |
+| model_droop_agreement | model.droop_error_pct | 2.961 | 12.33 | 17.5 | % | at most 20 | model, block runs on the extracted core, other blocks schematic |
+
+The benches also print these figures, which no row judges.
+
+| Figure | Words | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| model.tran_droop_mv | peak droop of REFP - REFN at the start of sampling | 19.71 | 21.29 | 21.98 | mV | extracted core, other blocks schematic |
+| model.noise_uv_rms | input-referred noise, kT/C, OTA and references, a .noise estimate | 236.3 | 273.9 | 313.5 | uV rms | model, block runs on the extracted core, other blocks schematic |
+| model.enob | ENOB of a 10-bit pipeline led by the stage | 9.611 | 9.707 | 9.767 | bit | model, block runs on the extracted core, other blocks schematic |
+
 <!-- end of characteristics -->
 
-Rows marked stretch are goals that gate nothing. The model rows come from the Python model in `model/`, which takes its parameters from block runs at the same corner. Its noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The README lists every row of the sign-off with its worst value at each corner.
+Rows marked stretch are goals that gate nothing. The stage bench resolves the reference spread only down to its own numerical floor, which the README quotes beside each corner's figure. The model rows come from the Python model in `model/`, which takes its parameters from block runs at the same corner. Its noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The README lists every row of the sign-off with its worst value at each corner.
 
 ## Typical curves
 
@@ -74,7 +123,7 @@ REFP - REFN through a ramp of eight conversions, from the model with the paramet
 
 ![Spread against decoupling](curve_spread_sweep.png)
 
-The reference spread of a conventional MDAC (Cc removed), from the model, against the decoupling on each reference and the follower current, scaled from the design's followers. With Cc the model's spread is zero at every point. You can read from it what the technique saves: without Cc the spread passes 1 mV at half the follower current whatever the decoupling.
+The reference spread of a conventional MDAC (Cc removed), from the model, against the decoupling on each reference and the follower current, scaled from the design's followers. With Cc the model's spread is zero at every point. You can read from it what the technique saves: with the tt parameters a conventional MDAC passes the 1 mV row at a quarter of the follower current with any decoupling from 2 to 20 pF, and at half the current with up to about 5 pF.
 
 ![Settling of a full-scale step](curve_settling.png)
 
@@ -120,9 +169,19 @@ The reference switches have their own phase, PHI1R, from their own buffers. On a
 
 The comparator thresholds come from a resistor ladder between REFP_SET and REFN_SET, never from the decoupled REFP and REFN, so comparator kickback cannot reach the references, and the tap common mode equals the input common mode at every supply.
 
-Each reference follower takes its gate from a replica at the same current density, a fortieth (REFP) or a twentieth (REFN) of its size, so each set pin carries a few microamperes. A servo amplifier in its place would add about 10 mV of untrimmed offset. The paper's buffer is an op-amp, and its equations model it with one pole at the feedback factor of the buffer. The model here uses the follower's output resistance and the decoupling instead.
+Each reference follower takes its gate from a replica at the same current density, a fortieth (REFP) or a twentieth (REFN) of its size, so each set pin carries a few microamperes. A servo amplifier in its place would add about 10 mV of untrimmed offset. The paper's buffer is an op-amp, and its equations model it with one pole at the feedback factor of the buffer. The model here adds the time constant of the follower's output resistance with the decoupling to that of the follower's own loop.
 
 In the layout, VSS tracks, strips and plates fence every Cc plate from the nets that move with the input, because any coupling to them draws an input-dependent charge from the references.
+
+## Known limits
+
+These are listed in `signoff/pending`. None of them fails a row of the sign-off.
+
+- VCM is pulled by the OTA outputs that PHI1E joins to it, so it sits up to about 80 mV below its nominal 0.9 V at ss_cold and up to about 100 mV above it at ff_hot at the end of PHI1. The residue is differential, and every residue row is met.
+- The droop of REFP - REFN at the start of each sampling phase is about 20 to 22 mV on the transistors, above the plan's 10 mV a reference. It is the same in every code, so the spread is not affected.
+- The input-referred noise estimate (kT/C and OTA together) is above the plan's 150 uV rms. The estimate integrates the OTA's .noise over a wide band, so it is pessimistic.
+- At the crossed corner ff, 1.71 V, 85 C, the OTA gain at a 1.3 V output and the REFP follower's saturation margin miss their project rows. Every corner of the specification meets them.
+- The model's settling error is far smaller than the settling bench's, because the model has no slow tail (common-mode feedback, reference recovery and charge injection). The ENOB estimate leaves that part of the error out.
 
 ## Model
 
