@@ -153,45 +153,64 @@ def recovered(v_drop, tau, slew_rate, t):
     return math.copysign(slew_rate * tau * math.exp(-(t - t0) / tau), v_drop)
 
 
-def settle(level, ideal, follower, c_eq, v_start, duration):
-    """Share c_eq (holding v_start) onto a reference at level, then let the follower recover for duration."""
-    if c_eq:
-        level = (follower.c_dec * level + c_eq * v_start) / (follower.c_dec + c_eq)
-    left = recovered(level - ideal, time_constant(follower, c_eq), slew_rate(follower, c_eq), duration)
-    return ideal + left
+def share(level, follower, c_eq, v_start):
+    """Level of a reference right after c_eq, holding v_start, is switched onto its decoupling."""
+    if not c_eq:
+        return level
+    return (follower.c_dec * level + c_eq * v_start) / (follower.c_dec + c_eq)
+
+
+def phase_starts(p, vin, compensated=True, warmup=WARMUP):
+    """Run a sequence of conversions and yield the start of every phase after the warm-up.
+
+    Each item is (index, phase, {name: (drop, loaded, free, end)}) for REFP and REFN: the droop
+    right after sharing, (tau, slew rate) with and without the phase's load, and the droop left
+    at the end of the phase. The first input is converted warmup times beforehand so that the
+    record starts in the steady state.
+    """
+    vin = np.atleast_1d(np.asarray(vin, dtype=float))
+    codes = decide(p, vin)
+    ref, timing = p.reference, p.timing
+    gap = timing.period / 2 - timing.phase
+    ideal = {"refp": ref.vrefp, "refn": ref.vrefn}
+    followers = {"refp": p.refp, "refn": p.refn}
+    level = dict(ideal)
+    held = (ref.vrefp, ref.vrefn)
+
+    # Share each phase's load, recover through the phase, then through the gap
+    order = np.concatenate([np.zeros(warmup, dtype=int), np.arange(len(vin))])
+    for count, index in enumerate(order):
+        for phase in PHASES:
+            pair = loads(p, int(codes[index]), phase, compensated, vin[index], *held)
+            starts = {}
+            for name, (c_eq, v_start) in zip(ideal, pair):
+                follower = followers[name]
+                drop = share(level[name], follower, c_eq, v_start) - ideal[name]
+                loaded = (time_constant(follower, c_eq), slew_rate(follower, c_eq))
+                free = (time_constant(follower), slew_rate(follower))
+                end = recovered(drop, *loaded, timing.phase)
+                starts[name] = (drop, loaded, free, end)
+                after = ideal[name] + end
+                level[name] = ideal[name] + recovered(after - ideal[name], *free, gap)
+            if phase == "sample":
+                held = tuple(ideal[name] + starts[name][3] for name in ideal)
+            if count >= warmup:
+                yield int(index), phase, starts
 
 
 def track(p, vin, compensated=True, warmup=WARMUP):
     """REFP and REFN at the end of each phase for a sequence of conversions.
 
     Returns a dict of arrays, one value a conversion: code, and refp and refn at the end of
-    sampling ("sample") and of amplification ("amplify"). The first input is converted warmup
-    times beforehand so that the record starts in the steady state.
+    sampling ("sample") and of amplification ("amplify").
     """
     vin = np.atleast_1d(np.asarray(vin, dtype=float))
-    codes = decide(p, vin)
-    ref, timing = p.reference, p.timing
-    gap = timing.period / 2 - timing.phase
-    level = {"refp": ref.vrefp, "refn": ref.vrefn}
-    ideal = {"refp": ref.vrefp, "refn": ref.vrefn}
-    followers = {"refp": p.refp, "refn": p.refn}
-    held = (ref.vrefp, ref.vrefn)
+    ideal = {"refp": p.reference.vrefp, "refn": p.reference.vrefn}
     record = {f"{name}_{phase}": np.empty(len(vin)) for name in ideal for phase in PHASES}
-
-    # Run warm-up conversions, then the record
-    order = np.concatenate([np.zeros(warmup, dtype=int), np.arange(len(vin))])
-    for count, index in enumerate(order):
-        for phase in PHASES:
-            pair = loads(p, int(codes[index]), phase, compensated, vin[index], *held)
-            for name, (c_eq, v_start) in zip(ideal, pair):
-                level[name] = settle(level[name], ideal[name], followers[name], c_eq, v_start, timing.phase)
-                if count >= warmup:
-                    record[f"{name}_{phase}"][index] = level[name]
-            if phase == "sample":
-                held = (level["refp"], level["refn"])
-            for name in ideal:
-                level[name] = settle(level[name], ideal[name], followers[name], 0.0, 0.0, gap)
-    record["code"] = codes
+    for index, phase, starts in phase_starts(p, vin, compensated, warmup):
+        for name, (_, _, _, end) in starts.items():
+            record[f"{name}_{phase}"][index] = ideal[name] + end
+    record["code"] = decide(p, vin)
     record["vin"] = vin
     return record
 
@@ -222,40 +241,18 @@ def waveform(p, vin, compensated=True, step=0.5e-9, warmup=WARMUP):
     Returns (time, refp, refn) arrays, sampled every step through each phase and its gap, after
     warmup conversions of the first input.
     """
-    vin = np.atleast_1d(np.asarray(vin, dtype=float))
-    codes = decide(p, vin)
-    ref, timing = p.reference, p.timing
+    timing = p.timing
     gap = timing.period / 2 - timing.phase
     offsets = np.arange(0.0, timing.phase + gap, step)
     in_phase = offsets <= timing.phase
-    ideal = {"refp": ref.vrefp, "refn": ref.vrefn}
-    followers = {"refp": p.refp, "refn": p.refn}
-    level = dict(ideal)
-    held = (ref.vrefp, ref.vrefn)
+    ideal = {"refp": p.reference.vrefp, "refn": p.reference.vrefn}
     traces = {name: [] for name in ideal}
 
-    # Share each phase's load, then follow the recovery through the phase and the gap
-    order = np.concatenate([np.zeros(warmup, dtype=int), np.arange(len(vin))])
-    for count, index in enumerate(order):
-        for phase in PHASES:
-            pair = loads(p, int(codes[index]), phase, compensated, vin[index], *held)
-            ends = {}
-            for name, (c_eq, v_start) in zip(ideal, pair):
-                follower = followers[name]
-                if c_eq:
-                    level[name] = (follower.c_dec * level[name] + c_eq * v_start) / (follower.c_dec + c_eq)
-                loaded = (time_constant(follower, c_eq), slew_rate(follower, c_eq))
-                free = (time_constant(follower), slew_rate(follower))
-                drop = level[name] - ideal[name]
-                end = recovered(drop, *loaded, timing.phase)
-                left = np.where(in_phase, recovery(drop, *loaded, offsets),
-                                recovery(end, *free, offsets - timing.phase))
-                ends[name] = ideal[name] + end
-                level[name] = ideal[name] + recovered(end, *free, gap)
-                if count >= warmup:
-                    traces[name].append(ideal[name] + left)
-            if phase == "sample":
-                held = (ends["refp"], ends["refn"])
+    # Follow each phase's recovery through the phase and the gap after it
+    for _, _, starts in phase_starts(p, vin, compensated, warmup):
+        for name, (drop, loaded, free, end) in starts.items():
+            left = np.where(in_phase, recovery(drop, *loaded, offsets), recovery(end, *free, offsets - timing.phase))
+            traces[name].append(ideal[name] + left)
     steps = len(traces["refp"])
     time = np.concatenate([offsets + k * (timing.phase + gap) for k in range(steps)])
     return time, np.concatenate(traces["refp"]), np.concatenate(traces["refn"])
