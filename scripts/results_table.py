@@ -11,7 +11,7 @@ import tomllib
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from crossed import limit_text, rows_of  # noqa: E402
+from crossed import figures_of, limit_text, rows_of  # noqa: E402
 
 BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
@@ -68,16 +68,25 @@ def worst(values, spec):
     return min(values)
 
 
+def logged_figure(folder, name, logs):
+    """The last value of a figure printed in a run folder's logs, or None when none of the logs exists."""
+    present = [folder / log for log in logs if (folder / log).exists()]
+    if not present:
+        return None
+    figures = {}
+    for log in present:
+        figures.update(figures_of(log))
+    if name not in figures:
+        raise ValueError(f"{folder}: no {name} in {', '.join(log.name for log in present)}")
+    return figures[name]
+
+
 def read_floor(spec_dirs, bench, name, corner):
     """Return the floor that a bench printed at one corner, or None."""
-    pattern = re.compile(rf"^{re.escape(name)} = (\S+)$", re.M)
     for spec_dir in spec_dirs:
-        log = pathlib.Path(spec_dir) / bench / corner / "post.log"
-        if log.exists():
-            match = pattern.search(log.read_text())
-            if not match:
-                raise ValueError(f"{log}: no {name}")
-            return float(match.group(1))
+        value = logged_figure(pathlib.Path(spec_dir) / bench / corner, name, ("post.log",))
+        if value is not None:
+            return value
     return None
 
 
@@ -163,11 +172,8 @@ def build_table(configs, value_files, run_name, spec_dirs=()):
 
 def locked_rows(config):
     """Names of the rows that a configuration takes from its included limits."""
-    data = tomllib.loads(pathlib.Path(config).read_text())
-    includes = data.get("include", [])
-    if isinstance(includes, str):
-        includes = [includes]
-    return {spec["name"] for include in includes for spec in rows_of(include)}
+    own = {spec["name"] for spec in tomllib.loads(pathlib.Path(config).read_text()).get("spec", [])}
+    return {spec["name"] for spec in rows_of(config)} - own
 
 
 def build_characteristics(configs, value_files, run_name, spec_dirs=()):
@@ -221,18 +227,13 @@ def build_characteristics(configs, value_files, run_name, spec_dirs=()):
 
 def read_printed(spec_dirs, bench, name):
     """Return {corner: value} of a figure that a bench printed in each corner's log."""
-    pattern = re.compile(rf"^{re.escape(name)} = (\S+)$", re.M)
     values = {}
     for spec_dir in spec_dirs:
         for folder in sorted(path for path in pathlib.Path(spec_dir).glob(f"{bench}/*") if path.is_dir()):
-            logs = [folder / log for log in ("command.log", "post.log", "run.log") if (folder / log).exists()]
-            matches = [match for log in logs for match in pattern.findall(log.read_text(errors="replace"))]
-            if not matches:
-                raise ValueError(f"{folder}: no {name} in its logs")
-            try:
-                values[folder.name] = float(matches[-1])
-            except ValueError:
-                raise ValueError(f"{folder}: {name} is not a number: {matches[-1]!r}") from None
+            value = logged_figure(folder, name, ("command.log", "post.log", "run.log"))
+            if value is None:
+                raise ValueError(f"{folder}: no log")
+            values[folder.name] = value
     if not values:
         raise ValueError(f"no run folder of {bench} printed {name}")
     return values
