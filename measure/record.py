@@ -12,14 +12,17 @@ class RecordError(Exception):
     """A record that can't give a figure."""
 
 
-def read(path, wanted):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames, and return {name: array}."""
+def read(path, wanted, axis="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames, and return {name: array}.
+
+    The first column is the scale, time or (for an AC analysis) frequency, and must rise.
+    """
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
     lines = path.read_text(errors="replace").split("\n")
     names = lines[0].split()
-    if not names or names[0] != "time":
+    if not names or names[0] != axis:
         raise RecordError(f"{path}: the first line names no columns")
     try:
         rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
@@ -31,8 +34,8 @@ def read(path, wanted):
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path}: the record holds nan or inf")
     columns = {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): table[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise RecordError(f"{path}: time does not rise")
+    if np.any(np.diff(columns[axis]) <= 0):
+        raise RecordError(f"{path}: {axis} does not rise")
     missing = [name for name in wanted if name not in columns]
     if missing:
         raise RecordError(f"{path}: no column {', '.join(missing)}")

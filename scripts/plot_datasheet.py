@@ -2,6 +2,7 @@
 """Datasheet curves"""
 
 import argparse
+import functools
 import pathlib
 import sys
 
@@ -21,20 +22,10 @@ FULL_SCALE = 1.6
 SIZE = (6, 3.4)
 
 
-def table(path):
-    """Read a wrdata file with a header line into {name: array}."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such record")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise RecordError(f"{path}: unreadable number ({error})") from None
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
-        raise RecordError(f"{path}: rows of the wrong length")
-    return {name: rows[:, index] for index, name in enumerate(names)}
+@functools.cache
+def stage_record(spec_dir):
+    """The stage bench's record at tt, read once for the two curves that draw from it."""
+    return read(spec_dir / "stage" / "tt" / "stage.txt", stage.COLUMNS)
 
 
 def finish(figure, axes, title, picture):
@@ -47,7 +38,7 @@ def finish(figure, axes, title, picture):
 
 
 def residue_transfer(spec_dir, out_dir, run):
-    data = read(spec_dir / "stage" / "tt" / "stage.txt", stage.COLUMNS)
+    data = stage_record(spec_dir)
     sample, _, vin, residue = stage.sampled(data, stage.logic_level(data))
     ramp = sample > stage.ramp_begins(data) + 1e-9
 
@@ -64,7 +55,7 @@ def residue_transfer(spec_dir, out_dir, run):
 
 
 def wake_up(spec_dir, out_dir, run):
-    data = read(spec_dir / "stage" / "tt" / "stage.txt", stage.COLUMNS)
+    data = stage_record(spec_dir)
     time = data["time"]
     logic_high = stage.logic_level(data)
     window = time < 1.6e-6
@@ -97,12 +88,12 @@ def settling(spec_dir, out_dir, run):
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
     for corner in CORNERS:
         folder = spec_dir / "settling" / corner
-        fast = table(folder / "settling_fast.txt")
-        slow = table(folder / "settling_slow.txt")
+        fast = read(folder / "settling_fast.txt", ["vout_d", "phi2"])
+        slow = read(folder / "settling_slow.txt", ["vout_d"])
         final = float(at(slow["time"], slow["vout_d"], 1 * 250e-9 + 247.5e-9)[0])
 
         # error of the full-scale step from the PHI2 rise of the second conversion
-        phi2_rises = crossings(fast["time"], fast["v(phi2)"], 0.9, rising=True)
+        phi2_rises = crossings(fast["time"], fast["phi2"], 0.9, rising=True)
         start = phi2_rises[(phi2_rises > 100e-9) & (phi2_rises < 200e-9)]
         if len(start) != 1:
             raise RecordError(f"{folder}: no PHI2 rise in the second conversion")
@@ -119,7 +110,7 @@ def settling(spec_dir, out_dir, run):
 def loop_gain(spec_dir, out_dir, run):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     for corner in CORNERS:
-        data = table(spec_dir / "ota_loop" / corner / "ota_loop_mode1.txt")
+        data = read(spec_dir / "ota_loop" / corner / "ota_loop_mode1.txt", ["mag", "phs"], axis="frequency")
         magnitude.semilogx(data["frequency"], data["mag"], label=corner)
         phase.semilogx(data["frequency"], data["phs"], label=corner)
     magnitude.axhline(0, color="0.5", linewidth=0.8)

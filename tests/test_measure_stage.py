@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import stage
-from measure.record import RecordError
+from measure.record import RecordError, read
 
 VDD = 1.8
 STEP = 0.1e-9
@@ -210,3 +210,16 @@ def test_reference_levels(figures):
 def test_ramp_missing_a_code_fails(tmp_path):
     with pytest.raises(RecordError, match="not all of"):
         stage.measure(synthetic(tmp_path / "stage.txt", ramp_step=0.01))
+
+
+# read an AC record, whose scale is frequency
+def test_frequency_record(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text(" frequency mag phs\n 1e4 59.2 -13.5\n 1e5 52.0 -60.1\n")
+    data = read(path, ["mag", "phs"], axis="frequency")
+    assert list(data["mag"]) == [59.2, 52.0]
+    with pytest.raises(RecordError):
+        read(path, ["mag"])
+    path.write_text(" frequency mag phs\n 1e5 59.2 -13.5\n 1e4 52.0 -60.1\n")
+    with pytest.raises(RecordError):
+        read(path, ["mag"], axis="frequency")
