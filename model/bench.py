@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.record import RecordError, at, crossings, read
+from measure.stage import EDGE_LEAD, code, logic_level
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -18,13 +19,11 @@ DECKS = BENCHES / "model"
 
 CAP = "sky130_fd_pr__cap_mim_m3_1"
 EDGE = 1e-9
-EDGE_LEAD = 0.5e-9
 CODE_READ_DELAY = 10e-9
 WARMUP_CONVERSIONS = 2
 EXPECTED_CODES = [-1, 0, 1, -1, 0, 1]
 FULL_SCALE_STEP = 1.6
 BIAS_WORKING_V = 0.3
-CODES = {(0, 0): -1, (0, 1): 0, (1, 0): 1}
 SWEEP_C_DEC = np.array([2, 3, 5, 7, 10, 14, 20]) * 1e-12
 SWEEP_CURRENT = np.array([0.25, 0.5, 1.0, 2.0, 4.0])
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
@@ -302,9 +301,7 @@ def sequence_figures(data, warmup=WARMUP_CONVERSIONS, expected=EXPECTED_CODES):
     half an edge ahead of the PHI1 rise less its least value during that PHI1.
     """
     time_, phi1, phi2 = data["time"], data["phi1"], data["phi2"]
-    logic_high = float(np.max(phi1))
-    if logic_high < 1.0:
-        raise RecordError("PHI1 never reaches a logic high")
+    logic_high = logic_level(data)
     vref = data["refp"] - data["refn"]
     rises = crossings(time_, phi1, logic_high / 2, rising=True)
     falls1 = crossings(time_, phi1, logic_high / 2, rising=False)
@@ -330,7 +327,7 @@ def sequence_figures(data, warmup=WARMUP_CONVERSIONS, expected=EXPECTED_CODES):
             "refp": float(at(time_, data["refp"], sample)[0]),
             "refn": float(at(time_, data["refn"], sample)[0]),
             "vcm": float(at(time_, data["vcm"], sample)[0]),
-            "code": CODES.get(bits),
+            "code": code(*bits),
             "high": sample - rise,
         })
 
