@@ -123,7 +123,7 @@ REFP - REFN through a ramp of eight conversions, from the model with the paramet
 
 ![Spread against decoupling](curve_spread_sweep.png)
 
-The reference spread of a conventional MDAC (Cc removed), from the model, against the decoupling on each reference and the follower current, scaled from the design's followers. With Cc the model's spread is zero at every point. You can read from it what the technique saves: with the tt parameters a conventional MDAC passes the 1 mV row at a quarter of the follower current with any decoupling from 2 to 20 pF, and at half the current with up to about 5 pF.
+The reference spread of a conventional MDAC (Cc removed), from the model, against the decoupling on each reference and the follower current, scaled from the design's followers. With Cc the model's spread is zero at every point. You can read from it what the technique saves: with the tt parameters of the run of db318f8 a conventional MDAC passes the 1 mV row at a quarter of the follower current with any decoupling from 2 to 20 pF, and at half the current with up to about 5 pF.
 
 ![Settling of a full-scale step](curve_settling.png)
 
@@ -139,7 +139,7 @@ EN, READY, REFP - REFN and the residue from EN to the first conversions at tt. T
 
 ![Core layout](mdac_core_layout.png)
 
-The drawn core, about 150 um by 152 um.
+The drawn core, 149.65 um by 152.09 um as `make layout` builds it.
 
 ## Wake-up and power-down
 
@@ -175,7 +175,7 @@ In the layout, VSS tracks, strips and plates fence every Cc plate from the nets 
 
 ## Known limits
 
-These are listed in `signoff/pending`. None of them fails a row of the sign-off.
+These are listed in `signoff/pending`. None of them fails a row of the sign-off. The figures below come from the model bench's transistor sequence and model in the run of db318f8.
 
 - VCM is pulled by the OTA outputs that PHI1E joins to it, so it sits up to about 80 mV below its nominal 0.9 V at ss_cold and up to about 100 mV above it at ff_hot at the end of PHI1. The residue is differential, and every residue row is met.
 - The droop of REFP - REFN at the start of each sampling phase is about 20 to 22 mV on the transistors, above the plan's 10 mV a reference. It is the same in every code, so the spread is not affected.
