@@ -486,3 +486,10 @@ Review of the first cut
        every bench that simulates the merged netlist runs.
      - every bench through mdac_core
      - Run of f94c266: every bench through mdac_core ran on the merged netlist.
+   * - 45
+     - With EN tied high while VDD ramps, the sequencer (no power-on reset) raises READY before
+       the references and residue settle.
+     - medium
+     - Datasheet: hold EN low until VDD reaches 1.71 V.
+     - none
+     - No bench ramps the supply.

@@ -26,7 +26,7 @@ Cs, Cf and Cc are 0.5 pF a side, built from 125 fF units of cap_mim_m3_1 in a co
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | input | 1.6 V peak-to-peak differential around 0.9 V |
 | PHI1, PHI2 | input | non-overlapping phases, 10 MHz, 47 ns high, 3 ns gaps |
-| EN | input | high to run, low for power-down |
+| EN | input | high to run, low for power-down. Hold EN low until VDD is within its range. |
 | REFP_SET, REFN_SET | input | reference levels, 1.3 V and 0.5 V |
 | OUTP, OUTN | output | differential residue, valid at the fall of PHI2 |
 | D1, D0 | output | code, 00 for m = -1, 01 for m = 0, 10 for m = +1, registered at the fall of PHI2 |
@@ -53,7 +53,7 @@ The residue is OUTP - OUTN = 2 (INP - INN) - m (REFP - REFN), and the comparator
 
 The benches drive every input through 50 ohm with 1 ns edges, and each set pin through 50 ohm and 5 nH.
 
-Each set pin draws a steady current from EN on (about 9.2 uA out of REFP_SET and 7.8 uA into REFN_SET at ff_hot, the replica and the comparator ladder together), so a source resistance moves each reference by that current times the resistance. Up to 350 ohm at each pin, REFP and REFN stay within 5 mV of their sources and every residue after READY within 0.1% of the settled one, with or without 100 pF of bypass at the pin.
+Each set pin draws a steady current from EN on (about 9.2 uA out of REFP_SET and 7.8 uA into REFN_SET at ff_hot, the replica and the comparator ladder together), so a source resistance moves each reference by that current times the resistance. Without mismatch, and up to 350 ohm at each pin, REFP and REFN stay within 5 mV of their sources and every residue after READY within 0.1% of the settled one, with or without 100 pF of bypass at the pin. With mismatch the replica's offset reaches REFP, and the 5 mV is missed at tt and ss_cold as well.
 
 | Source at each set pin | REFP against its source | REFN against its source | Residue after READY |
 |---|---|---|---|
@@ -156,6 +156,8 @@ The drawn core, 149.65 um by 164.49 um as `make layout` builds it.
 
 With EN low every block is off. The bias, the ladder and the VCM divider carry no current, every switch phase is open, the internal clocks are gated ahead of their buffers, and REFP is parked at VSS and REFN at VDD. The summing nodes, the Cc plates and VCM are parked at VSS. The clocks may keep running.
 
+Hold EN low until VDD has reached 1.71 V. The sequencer is cleared only by EN low and has no power-on reset, so with EN tied high while the supply ramps, READY rises before the references and the residue have settled.
+
 When EN rises, the sequencer releases the bias at once. It synchronises EN to PHI1 in two flip-flops and then holds the MDAC in its sampling state (HOLD high) for SETTLE = 9 PHI1 cycles, while the followers charge their decoupling with their strong devices and the replicas' load-copy filters are precharged. Until the synchroniser has passed EN, PRESET sets the OTA outputs to VCM and the CMFB's control node to the bias gate, and so does every PHI1E after it. The CMFB's refresh capacitors keep running on PHI1 and PHI2 through the count. HOLD falls at a PHI1 edge, and READY rises at the PHI1 edge after the first complete PHI2. Every residue after READY is settled, so you can use the first code and residue that follow it. EN low clears the sequencer at once, without waiting for a clock.
 
 | Signal | After EN rises | After EN falls |
@@ -195,7 +197,7 @@ These are listed in `signoff/pending`. The first three fail project rows of the 
 
 - The CMFB preset ties the OTA outputs to VCM in every PHI1E, so the OTA's static imbalance current flows into the VCM divider. VCM sits up to 220 mV off (REFP + REFN)/2 at ss_cold (44 mV at ff_hot, 101 mV at tt), and the output common mode up to 84 mV off VCM at the residue instant. The residue is differential, and every residue row is met.
 - REFP - REFN rejects a supply step by only 11.5 to 12.4 dB from 1 kHz to 10 MHz, against the 34 dB of the project row, at every corner and combination of supply and temperature. A 100 mV step on VDD moves Vref by about 25 mV.
-- At 1.89 V and -40 C and at ff, 1.71 V, 85 C, REFP sits 6.1 to 8.2 mV from its set pin in the follower bench. The stage's level rows (5 mV) are met at the three corners of the specification, and missed at ff, 1.71 V, 85 C (8.4 mV, and 18.9 mV in the worst of 10 mismatch samples, in the crossed record of commit ea880c4). There, with mismatch, the residue error reaches 1.085% against 0.175% without. An input offset of about 6 mV times the noise gain of three would give that much; the cause was not traced.
+- At 1.89 V and -40 C and at ff, 1.71 V, 85 C, REFP sits 6.1 to 8.2 mV from its set pin in the follower bench. The stage's level rows (5 mV) are met at the three corners of the specification without mismatch, which is how the stage bench judges them. With mismatch they are missed at tt and ss_cold, and at ff, 1.71 V, 85 C they are missed with or without it (8.4 mV without, and 18.9 mV in the worst of 10 mismatch samples, in the crossed record of commit ea880c4). There, with mismatch, the residue error reaches 1.085% against 0.175% without. With mismatch the residue error also exceeds 0.5% at ss_cold. An input offset of about 6 mV times the noise gain of three would give the crossing's figure; the cause was not traced.
 - The input-referred noise estimate (kT/C, OTA and references) is 236 to 324 uV rms, above the plan's 150 uV rms. The estimate integrates the OTA's .noise over a wide band, so it is pessimistic. The model's ENOB is 9.66 to 9.78.
 - The drawn core is 149.65 um by 164.49 um, over the plan's 150 um by 150 um.
 - The model's settling error is far smaller than the settling bench's, because the model has no slow tail (common-mode feedback, reference recovery and charge injection). The ENOB estimate leaves that part of the error out.
