@@ -197,7 +197,7 @@ These are listed in `signoff/pending`. The first three fail project rows of the 
 
 - The CMFB preset ties the OTA outputs to VCM in every PHI1E, so the OTA's static imbalance current flows into the VCM divider. VCM sits up to 220 mV off (REFP + REFN)/2 at ss_cold (44 mV at ff_hot, 101 mV at tt), and the output common mode up to 84 mV off VCM at the residue instant. The residue is differential, and every residue row is met.
 - REFP - REFN rejects a supply step by only 11.5 to 12.4 dB from 1 kHz to 10 MHz, against the 34 dB of the project row, at every corner and combination of supply and temperature. A 100 mV step on VDD moves Vref by about 25 mV.
-- At 1.89 V and -40 C and at ff, 1.71 V, 85 C, REFP sits 6.1 to 8.2 mV from its set pin in the follower bench. The stage's level rows (5 mV) are met at the three corners of the specification without mismatch, which is how the stage bench judges them. With mismatch they are missed at tt and ss_cold, and at ff, 1.71 V, 85 C they are missed with or without it (8.4 mV without, and 18.9 mV in the worst of 10 mismatch samples, in the crossed record of commit ea880c4). There, with mismatch, the residue error reaches 1.085% against 0.175% without. With mismatch the residue error also exceeds 0.5% at ss_cold. An input offset of about 6 mV times the noise gain of three would give the crossing's figure; the cause was not traced.
+- At 1.89 V and -40 C and at ff, 1.71 V, 85 C, REFP sits 6.1 to 8.2 mV from its set pin in the follower bench. The stage's level rows (5 mV) are met at the three corners of the specification without mismatch, which is how the stage bench judges them. With mismatch REFP misses its row at tt and ss_cold. At ff, 1.71 V, 85 C REFP misses it even without mismatch (8.4 mV, and 18.9 mV in the worst of 10 mismatch samples) and REFN with mismatch (11.7 mV in the worst sample), in the crossed record of commit ea880c4. There, with mismatch, the residue error reaches 1.085% against 0.175% without. With mismatch the residue error also exceeds 0.5% at ss_cold. An input offset of about 6 mV times the noise gain of three would give the crossing's figure; the cause was not traced.
 - The input-referred noise estimate (kT/C, OTA and references) is 236 to 324 uV rms, above the plan's 150 uV rms. The estimate integrates the OTA's .noise over a wide band, so it is pessimistic. The model's ENOB is 9.66 to 9.78.
 - The drawn core is 149.65 um by 164.49 um, over the plan's 150 um by 150 um.
 - The model's settling error is far smaller than the settling bench's, because the model has no slow tail (common-mode feedback, reference recovery and charge injection). The ENOB estimate leaves that part of the error out.
