@@ -34,35 +34,35 @@ The MDAC core (OTA, common-mode feedback, capacitor array and its switches) is d
 
 <!-- results table: written by scripts/results_table.py -->
 
-Every figure below is the worst value of its row in the whole sign-off run of commit f94c266 (`make check` in a clean clone, 2026-12-21), judged at each corner as the row states (over every mismatch sample where the row has samples). A figure that its bench can resolve only to a numerical floor is followed by that floor. The last column says whether the bench simulated the schematic or the extracted layout.
+Every figure below is the worst value of its row in the whole sign-off run of commit b521e57 (`make check` in a clean clone, 2026-12-21), judged at each corner as the row states (over every mismatch sample where the row has samples). A figure that its bench can resolve only to a numerical floor is followed by that floor. The last column says whether the bench simulated the schematic or the extracted layout.
 
 | Row | Figure | Unit | tt | ss_cold | ff_hot | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| settling_error | settling.error_pct | % | 0.008087 | 0.009794 | 0.002612 | at most 0.1 | extracted core, other blocks schematic |
-| ref_spread | stage.ref_spread_mv | mV | 0.05217 (floor 0.011) | 0.06697 (floor 0.0095) | 0.02123 (floor 0.00091) | at most 1 | extracted core, other blocks schematic |
+| settling_error | settling.error_pct | % | 0.008337 | 0.009794 | 0.002625 | at most 0.1 | extracted core, other blocks schematic |
+| ref_spread | stage.ref_spread_mv | mV | 0.05217 (floor 0.011) | 0.06636 (floor 0.0095) | 0.02126 (floor 0.00092) | at most 1 | extracted core, other blocks schematic |
 | gain_error | mdac.gain_error_pct | % | 0.1703 | 0.1612 | 0.1757 | at most 0.3 | extracted core, other blocks schematic |
 | phase_margin | ota_loop.phase_margin_deg | deg | 86.06 | 88.17 | 84.33 | at least 55 | extracted core, other blocks schematic |
 | ready_time | stage.ready_us | us | 1.171 | 1.171 | 1.171 | at most 1.5 | extracted core, other blocks schematic |
 | active_power | stage.active_mw | mW | 1.18 |  |  | at most 6 | extracted core, other blocks schematic |
-| powerdown_current | powerdown.supply_ua | uA |  |  | 1.625 | at most 10 | extracted core, other blocks schematic |
-| ref_spread_slow (stretch) | stage.ref_spread_mv | mV |  | 0.06697 (floor 0.0095) |  | at most 0.5 | extracted core, other blocks schematic |
+| powerdown_current | powerdown.supply_ua | uA |  |  | 1.626 | at most 10 | extracted core, other blocks schematic |
+| ref_spread_slow (stretch) | stage.ref_spread_mv | mV |  | 0.06636 (floor 0.0095) |  | at most 0.5 | extracted core, other blocks schematic |
 | model_enob (stretch) | model.enob | bit |  | 9.776 |  | at least 9 | model, block runs on the extracted core, other blocks schematic |
 | function_typical | stage.residue_error_pct | % | 0.1582 |  |  | at most 0.5 | extracted core, other blocks schematic |
-| function | stage.residue_error_pct | % | 0.1582 | 0.2259 | 0.1123 | at most 0.5 | extracted core, other blocks schematic |
-| ready_settled | stage.ready_error_pct | % | 0.004218 | 0.00685 | 0.006817 | at most 0.1 | extracted core, other blocks schematic |
-| reference_draw | mdac.draw_spread_pct | % | 0.2027 | 0.2707 | 0.1987 | at most 1 | extracted core, other blocks schematic |
+| function | stage.residue_error_pct | % | 0.1582 | 0.2263 | 0.1123 | at most 0.5 | extracted core, other blocks schematic |
+| ready_settled | stage.ready_error_pct | % | 0.004124 | 0.00686 | 0.006815 | at most 0.1 | extracted core, other blocks schematic |
+| reference_draw | mdac.draw_spread_pct | % | 0.2027 | 0.271 | 0.2033 | at most 1 | extracted core, other blocks schematic |
 | cm_phase_margin | ota_loop.cm_phase_margin_deg | deg | 102.7 | 103.2 | 99.57 | at least 45 | extracted core, other blocks schematic |
 | refp_phase_margin | ref_loop.refp_phase_margin_deg | deg | 77.05 | 75.47 | 78.52 | at least 45 | schematic |
 | refn_phase_margin | ref_loop.refn_phase_margin_deg | deg | 64.67 | 68.43 | 62.23 | at least 45 | schematic |
 | bias_startup | bias_start.start_us | us | 0.1697 | 0.1896 | 0.1621 | at most 0.5 | schematic |
-| model_agreement | model.spread_error_mv | mV | 0.0468 | 0.09844 | 0.02196 | at most 0.3 | model, block runs on the extracted core, other blocks schematic |
+| model_agreement | model.spread_error_mv | mV | 0.04692 | 0.09787 | 0.02196 | at most 0.3 | model, block runs on the extracted core, other blocks schematic |
 | logic_bench | logic.failures |  | 0 |  |  | at most 0 | RTL in Icarus |
 | logic_reset | logic.unknown_outputs |  | 0 |  |  | at most 0 | RTL in Icarus |
 | flow_setup_slack | flow.setup_slack_ns | ns | 44.9 |  |  | at least 0 | routed sequencer, OpenROAD |
 | flow_hold_slack | flow.hold_slack_ns | ns | 0.1061 |  |  | at least 0 | routed sequencer, OpenROAD |
 | flow_violations | flow.violations |  | 0 |  |  | at most 0 | routed sequencer, OpenROAD |
 | refp_level | stage.refp_error_mv | mV | 1.506 | 2.728 | 2.197 | at most 5 | extracted core, other blocks schematic |
-| refn_level | stage.refn_error_mv | mV | 1.681 | 4.361 | 1.629 | at most 5 | extracted core, other blocks schematic |
+| refn_level | stage.refn_error_mv | mV | 1.681 | 4.36 | 1.629 | at most 5 | extracted core, other blocks schematic |
 | refp_set_current | stage.refp_pin_ua | uA | 7.18 | 5.672 | 9.208 | at most 10 | extracted core, other blocks schematic |
 | refn_set_current | stage.refn_pin_ua | uA | 6.319 | 5.147 | 7.84 | at most 10 | extracted core, other blocks schematic |
 | follower_gate_room | ref_loop.refp_gate_v | V | 0.6376 | 0.7802 | 0.5299 | at least 0.25 | schematic |
@@ -86,14 +86,14 @@ Every figure below is the worst value of its row in the whole sign-off run of co
 | decision_residue | threshold.residue_error_pct | % | 0.0706 | 0.0955 | 0.06336 | at most 0.5 | extracted core, other blocks schematic |
 | trip_points | trip.trip_error_mv | mV | 16.92 | 17.11 | 16.87 | at most 50 | schematic |
 | model_droop | model.model_droop_mv | mV | 18.45 | 18.47 | 18.44 | at most 20 | model, block runs on the extracted core, other blocks schematic |
-| model_droop_agreement | model.droop_error_pct | % | 0.91 | 6.975 | 2.557 | at most 20 | model, block runs on the extracted core, other blocks schematic |
+| model_droop_agreement | model.droop_error_pct | % | 0.9193 | 6.969 | 2.557 | at most 20 | model, block runs on the extracted core, other blocks schematic |
 | cm_phase_margin_sampling | ota_loop.cm_phase_margin_phi1_deg | deg | 88.47 | 88.04 | 89.74 | at least 45 | extracted core, other blocks schematic |
 | reference_supply_rejection | ref_loop.psr_db | dB | 11.93 | 11.48 | 12.1 | at least 34 | schematic |
 | vcm_level | stage.vcm_error_mv | mV | 100.6 | 220.1 | 43.94 | at most 10 | extracted core, other blocks schematic |
-| output_common_mode | stage.output_cm_error_mv | mV | 60.8 | 83.59 | 47.06 | at most 30 | extracted core, other blocks schematic |
-| droop_left | stage.droop_left_mv | mV | 0.5214 | 1.003 | 0.4053 | at most 1.5 | extracted core, other blocks schematic |
+| output_common_mode | stage.output_cm_error_mv | mV | 60.81 | 83.6 | 47.06 | at most 30 | extracted core, other blocks schematic |
+| droop_left | stage.droop_left_mv | mV | 0.5213 | 1.003 | 0.4053 | at most 1.5 | extracted core, other blocks schematic |
 | gain_error_low_supply | mdac.gain_error_pct | % |  |  | 0.1866 | at most 0.25 | extracted core, other blocks schematic |
-| settling_error_low_supply | settling.error_pct | % |  |  | 0.004869 | at most 0.1 | extracted core, other blocks schematic |
+| settling_error_low_supply | settling.error_pct | % |  |  | 0.004856 | at most 0.1 | extracted core, other blocks schematic |
 | phase_margin_crossed | ota_loop.phase_margin_deg | deg | 85.42 | 86.62 | 84.33 | at least 55 | extracted core, other blocks schematic |
 | cm_phase_margin_crossed | ota_loop.cm_phase_margin_deg | deg | 102.1 | 101.8 | 98.96 | at least 45 | extracted core, other blocks schematic |
 | cm_phase_margin_sampling_crossed | ota_loop.cm_phase_margin_phi1_deg | deg | 88.15 | 86.72 | 89.74 | at least 45 | extracted core, other blocks schematic |
@@ -117,30 +117,30 @@ The reference-draw row reads the charge from charge meters on the reference pins
 
 <!-- run times: written by scripts/results_table.py -->
 
-Wall time of each bench's runs in the whole sign-off run of commit f94c266 (`make check` in a clean clone, 2026-12-21), one ngspice thread a run, from each run folder's deck or command line and its log. The sum is what a machine with one core would spend.
+Wall time of each bench's runs in the whole sign-off run of commit b521e57 (`make check` in a clean clone, 2026-12-21), one ngspice thread a run, from each run folder's deck or command line and its log. The sum is what a machine with one core would spend.
 
 | Bench | Runs | Longest run, min | Sum, min |
 |---|---|---|---|
-| mdac | 31 | 0.8 | 19.1 |
-| stage | 3 | 5.1 | 14.4 |
-| threshold | 3 | 2.7 | 7.9 |
-| trip | 30 | 0.2 | 5.2 |
-| settling | 4 | 1.1 | 3.6 |
-| model | 3 | 1.1 | 3.3 |
-| ota_loop | 18 | 0.2 | 2.3 |
-| comparator | 3 | 0.5 | 1.5 |
-| phase_gen | 3 | 0.5 | 1.5 |
-| flow | 1 | 1.2 | 1.2 |
-| powerdown | 1 | 1.2 | 1.2 |
-| ref_loop | 15 | 0.1 | 1.0 |
-| switches | 15 | 0.0 | 0.2 |
-| bias_start | 15 | 0.0 | 0.1 |
+| mdac | 31 | 2.1 | 61.0 |
+| stage | 3 | 12.6 | 36.2 |
+| threshold | 3 | 8.0 | 23.3 |
+| trip | 30 | 0.4 | 11.7 |
+| settling | 4 | 2.8 | 10.4 |
+| model | 3 | 3.2 | 9.5 |
+| ota_loop | 18 | 0.4 | 5.6 |
+| powerdown | 1 | 4.0 | 4.0 |
+| comparator | 3 | 1.2 | 3.3 |
+| phase_gen | 3 | 1.1 | 3.3 |
+| ref_loop | 15 | 0.2 | 2.6 |
+| flow | 1 | 2.6 | 2.6 |
+| switches | 15 | 0.1 | 0.7 |
+| bias_start | 15 | 0.0 | 0.3 |
 | logic | 1 | 0.1 | 0.1 |
-| all | 146 | | 62.7 |
+| all | 146 | | 174.4 |
 
 <!-- end of run times -->
 
-That run took 13.0 minutes on 8 cores, with 70.2 minutes of processor time (69.1 user and 1.1 system, from `time` of `.ci/run`). Its runs add up to 62.7 minutes, and the stage bench takes at most 5.1 minutes a corner. A CI machine of two cores needs about 35 to 40 minutes. Against the run of 7b74f02 (227 minutes of processor time), the phase generator is now built of about 180 hand-sized transistors in place of 380 in standard cells, and the drawn core is simulated from an extraction with its parallel fingers merged (134 devices in place of 304).
+That run took 33.8 minutes on 8 cores of a 2.0 GHz Xeon, with 190.4 minutes of processor time (188.7 user and 1.7 system, from `time` of `.ci/run`), over the 150 minutes of the budget, so it stands in `signoff/pending`. Its runs add up to 174.4 minutes, and the stage bench takes at most 12.6 minutes a corner. Its decks are those of the run of f94c266, whose runs added up to 62.7 minutes, with 70.2 minutes of processor time, on the machine of that run; each bench took 2.2 to 3.2 times as long in this run. A CI machine of two cores of this speed would need about 95 minutes or more, an estimate that was not run. Against the run of 7b74f02 (227 minutes of processor time), the phase generator is now built of about 180 hand-sized transistors in place of 380 in standard cells, and the drawn core is simulated from an extraction with its parallel fingers merged (134 devices in place of 304).
 
 ![MDAC core layout](doc/mdac_core_layout.png)
 

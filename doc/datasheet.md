@@ -68,35 +68,35 @@ These come from the stage bench at ff_hot, where the pins draw the most, with th
 
 <!-- characteristics: written by scripts/results_table.py -->
 
-Values from the whole sign-off run of commit f94c266 (`make check` in a clean clone, 2026-12-21). Minimum and maximum are taken over the corners at which the row is judged and over every mismatch sample, and the typical value is the tt figure (the median of its samples where the row has samples). The last column says what was simulated.
+Values from the whole sign-off run of commit b521e57 (`make check` in a clean clone, 2026-12-21). Minimum and maximum are taken over the corners at which the row is judged and over every mismatch sample, and the typical value is the tt figure (the median of its samples where the row has samples). The last column says what was simulated.
 
 | Parameter | Figure | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| settling_error | settling.error_pct | 0.002612 | 0.008087 | 0.009794 | % | at most 0.1 | extracted core, other blocks schematic |
-| ref_spread | stage.ref_spread_mv | 0.02123 | 0.05217 | 0.06697 | mV | at most 1 | extracted core, other blocks schematic |
-| gain_error | mdac.gain_error_pct | 0.1254 | 0.1519 | 0.1757 | % | at most 0.3 | extracted core, other blocks schematic |
+| settling_error | settling.error_pct | 0.002625 | 0.008337 | 0.009794 | % | at most 0.1 | extracted core, other blocks schematic |
+| ref_spread | stage.ref_spread_mv | 0.02126 | 0.05217 | 0.06636 | mV | at most 1 | extracted core, other blocks schematic |
+| gain_error | mdac.gain_error_pct | 0.1253 | 0.152 | 0.1757 | % | at most 0.3 | extracted core, other blocks schematic |
 | phase_margin | ota_loop.phase_margin_deg | 84.33 | 86.06 | 88.17 | deg | at least 55 | extracted core, other blocks schematic |
 | ready_time | stage.ready_us | 1.171 | 1.171 | 1.171 | us | at most 1.5 | extracted core, other blocks schematic |
 | active_power | stage.active_mw |  | 1.18 |  | mW | at most 6 | extracted core, other blocks schematic |
-| powerdown_current | powerdown.supply_ua | 1.625 |  | 1.625 | uA | at most 10 | extracted core, other blocks schematic |
-| ref_spread_slow (stretch) | stage.ref_spread_mv | 0.06697 |  | 0.06697 | mV | at most 0.5 | extracted core, other blocks schematic |
+| powerdown_current | powerdown.supply_ua | 1.626 |  | 1.626 | uA | at most 10 | extracted core, other blocks schematic |
+| ref_spread_slow (stretch) | stage.ref_spread_mv | 0.06636 |  | 0.06636 | mV | at most 0.5 | extracted core, other blocks schematic |
 | model_enob (stretch) | model.enob | 9.776 |  | 9.776 | bit | at least 9 | model, block runs on the extracted core, other blocks schematic |
 | function_typical | stage.residue_error_pct |  | 0.1582 |  | % | at most 0.5 | extracted core, other blocks schematic |
-| function | stage.residue_error_pct | 0.1123 | 0.1582 | 0.2259 | % | at most 0.5 | extracted core, other blocks schematic |
-| ready_settled | stage.ready_error_pct | 0.004218 | 0.004218 | 0.00685 | % | at most 0.1 | extracted core, other blocks schematic |
-| reference_draw | mdac.draw_spread_pct | 0.1465 | 0.1735 | 0.2707 | % | at most 1 | extracted core, other blocks schematic |
+| function | stage.residue_error_pct | 0.1123 | 0.1582 | 0.2263 | % | at most 0.5 | extracted core, other blocks schematic |
+| ready_settled | stage.ready_error_pct | 0.004124 | 0.004124 | 0.00686 | % | at most 0.1 | extracted core, other blocks schematic |
+| reference_draw | mdac.draw_spread_pct | 0.1468 | 0.1735 | 0.271 | % | at most 1 | extracted core, other blocks schematic |
 | cm_phase_margin | ota_loop.cm_phase_margin_deg | 99.57 | 102.7 | 103.2 | deg | at least 45 | extracted core, other blocks schematic |
 | refp_phase_margin | ref_loop.refp_phase_margin_deg | 75.47 | 77.05 | 78.52 | deg | at least 45 | schematic |
 | refn_phase_margin | ref_loop.refn_phase_margin_deg | 62.23 | 64.67 | 68.43 | deg | at least 45 | schematic |
 | bias_startup | bias_start.start_us | 0.1621 | 0.1697 | 0.1896 | us | at most 0.5 | schematic |
-| model_agreement | model.spread_error_mv | 0.02196 | 0.0468 | 0.09844 | mV | at most 0.3 | model, block runs on the extracted core, other blocks schematic |
+| model_agreement | model.spread_error_mv | 0.02196 | 0.04692 | 0.09787 | mV | at most 0.3 | model, block runs on the extracted core, other blocks schematic |
 | logic_bench | logic.failures |  | 0 |  |  | at most 0 | RTL in Icarus |
 | logic_reset | logic.unknown_outputs |  | 0 |  |  | at most 0 | RTL in Icarus |
 | flow_setup_slack | flow.setup_slack_ns |  | 44.9 |  | ns | at least 0 | routed sequencer, OpenROAD |
 | flow_hold_slack | flow.hold_slack_ns |  | 0.1061 |  | ns | at least 0 | routed sequencer, OpenROAD |
 | flow_violations | flow.violations |  | 0 |  |  | at most 0 | routed sequencer, OpenROAD |
 | refp_level | stage.refp_error_mv | 1.506 | 1.506 | 2.728 | mV | at most 5 | extracted core, other blocks schematic |
-| refn_level | stage.refn_error_mv | 1.629 | 1.681 | 4.361 | mV | at most 5 | extracted core, other blocks schematic |
+| refn_level | stage.refn_error_mv | 1.629 | 1.681 | 4.36 | mV | at most 5 | extracted core, other blocks schematic |
 | refp_set_current | stage.refp_pin_ua | 5.672 | 7.18 | 9.208 | uA | at most 10 | extracted core, other blocks schematic |
 | refn_set_current | stage.refn_pin_ua | 5.147 | 6.319 | 7.84 | uA | at most 10 | extracted core, other blocks schematic |
 | ota_gain_low | ota_loop.gain_db_0p5 | 69.06 | 76.54 | 77.37 | dB | at least 62 | extracted core, other blocks schematic |
@@ -106,13 +106,13 @@ Values from the whole sign-off run of commit f94c266 (`make check` in a clean cl
 | comparator_delay | comparator.delay_5mv_ns | 0.5321 | 0.6733 | 0.8872 | ns | at most 2.5 | schematic |
 | trip_points | trip.trip_error_mv | 2.173 | 6.763 | 17.11 | mV | at most 50 | schematic |
 | model_droop | model.model_droop_mv | 18.44 | 18.45 | 18.47 | mV | at most 20 | model, block runs on the extracted core, other blocks schematic |
-| model_droop_agreement | model.droop_error_pct | 0.91 | 0.91 | 6.975 | % | at most 20 | model, block runs on the extracted core, other blocks schematic |
+| model_droop_agreement | model.droop_error_pct | 0.9193 | 0.9193 | 6.969 | % | at most 20 | model, block runs on the extracted core, other blocks schematic |
 
 The benches also print these figures, which no row judges.
 
 | Figure | Words | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| model.tran_droop_mv | peak droop of REFP - REFN at the start of sampling | 17.27 | 18.29 | 18.93 | mV | extracted core, other blocks schematic |
+| model.tran_droop_mv | peak droop of REFP - REFN at the start of sampling | 17.27 | 18.28 | 18.93 | mV | extracted core, other blocks schematic |
 | model.noise_uv_rms | input-referred noise, kT/C, OTA and references, a .noise estimate | 236.4 | 277.5 | 324.3 | uV rms | model, block runs on the extracted core, other blocks schematic |
 | model.enob | ENOB of a 10-bit pipeline led by the stage | 9.66 | 9.743 | 9.776 | bit | model, block runs on the extracted core, other blocks schematic |
 
